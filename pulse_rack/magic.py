@@ -1,0 +1,119 @@
+"""Magic driver: draw a cell from its generated Tcl, DRC, GDS, LVS/PEX extraction, LEF."""
+import re
+from pathlib import Path
+
+from .tools import StepError, run, sky130, write_atomic
+
+
+def rcfile():
+    return str(sky130() / "libs.tech" / "magic" / "sky130A.magicrc")
+
+
+def magic(script: str, cwd: Path, cell: str, step: str, timeout=600):
+    cwd = Path(cwd)
+    cwd.mkdir(parents=True, exist_ok=True)
+    f = cwd / f"{step}.tcl"
+    f.write_text(script)
+    p = run(["magic", "-dnull", "-noconsole", "-rcfile", rcfile(), f.name],
+            cell, step, cwd=cwd, timeout=timeout)
+    (cwd / f"{step}.log").write_text(p.stdout)
+    if "MAGIC_DONE" not in p.stdout:
+        tail = "\n".join(p.stdout.splitlines()[-15:])
+        raise StepError(cell, step, f"magic did not finish:\n{tail}")
+    return p.stdout
+
+
+DRC_TCL = """
+drc style drc(full)
+drc euclidean on
+select top cell
+drc check
+drc catchup
+set n [drc list count total]
+puts "DRC_COUNT $n"
+foreach {why boxes} [drc listall why] { puts "DRC_WHY [llength $boxes] $why" }
+"""
+
+
+def parse_drc(out: str):
+    m = re.search(r"DRC_COUNT (\d+)", out)
+    if not m:
+        raise ValueError("no DRC count in magic output")
+    why = {}
+    for line in out.splitlines():
+        if line.startswith("DRC_WHY "):
+            _, n, text = line.split(" ", 2)
+            why[text] = why.get(text, 0) + int(n)
+    return int(m.group(1)), why
+
+
+def build_cell(name: str, layout_tcl: str, outdir: Path, lef_site: str, lef_class="CORE"):
+    """One Magic run: draw, save .mag, lone-cell DRC, GDS, LVS netlist, PEX netlist, LEF."""
+    outdir = Path(outdir)
+    outdir.mkdir(parents=True, exist_ok=True)
+    (outdir / "layout.tcl").write_text(layout_tcl)
+    script = f"""
+source layout.tcl
+property LEFsite {lef_site}
+property LEFclass {lef_class}
+property LEFsymmetry "X Y"
+save {name}.mag
+{DRC_TCL}
+gds write {name}.gds
+lef write {name}.lef -hide
+puts MAGIC_DONE
+quit -noprompt
+"""
+    out = magic(script, outdir, name, "magic_build")
+    # Extraction runs on the saved .mag in a fresh Magic.  The PEX pass turns every
+    # extraction option back on (`extract do all`): after `extract no all` for LVS, turning
+    # on only resistance/capacitance/coupling gave parasitic capacitances ~100x too large.
+    script = f"""
+load {name}
+file mkdir lvs
+cd lvs
+extract no all
+extract all
+ext2spice lvs
+ext2spice -o ../{name}.lvs.spice
+cd ..
+file mkdir pex
+cd pex
+extract do all
+extract all
+ext2sim labels on
+ext2sim
+extresist tolerance 10
+extresist all
+ext2spice lvs
+ext2spice cthresh 0
+ext2spice extresist on
+ext2spice -o ../{name}.pex.spice
+cd ..
+puts MAGIC_DONE
+quit -noprompt
+"""
+    magic(script, outdir, name, "magic_extract")
+    return parse_drc(out)
+
+
+def drc_gds(gds: Path, cells, cwd: Path, tag="drc"):
+    """Magic full DRC of each named cell of a GDS (read back); returns {cell: (count, why)}."""
+    lines = [f"gds read {Path(gds).resolve()}"]
+    for c in cells:
+        lines.append(f"load {c}")
+        lines.append(DRC_TCL.replace("DRC_COUNT", f"DRC_COUNT_{c}").replace("DRC_WHY", f"DRC_WHY_{c}"))
+    lines += ["puts MAGIC_DONE", "quit -noprompt"]
+    out = magic("\n".join(lines) + "\n", cwd, tag, tag)
+    res = {}
+    for c in cells:
+        m = re.search(rf"DRC_COUNT_{re.escape(c)} (\d+)", out)
+        if not m:
+            raise StepError(c, tag, "no DRC result from magic")
+        why = {}
+        for line in out.splitlines():
+            if line.startswith(f"DRC_WHY_{c} "):
+                _, n, text = line.split(" ", 2)
+                why[text] = why.get(text, 0) + int(n)
+        res[c] = (int(m.group(1)), why)
+    return res

@@ -1,0 +1,57 @@
+"""netgen driver: LVS of the Magic extraction against the schematic netlist."""
+import re
+from pathlib import Path
+
+from .tools import run, sky130
+
+BAD = ("property errors", "port errors", "failed pin matching", "do not match",
+       "Netlists do not match", "has no elements", "mismatch")
+
+
+def lvs(layout: Path, schematic: Path, cell: str, outdir: Path, sch_cell=None):
+    """Return (ok, summary). Pass only on a unique match with no property/port/pin errors.
+
+    netgen's exit code is always 0 and 'Final result: Circuits match uniquely.' also
+    appears with property errors, so the report is read line by line."""
+    outdir = Path(outdir)
+    outdir.mkdir(parents=True, exist_ok=True)
+    lay, sch = _devices(layout, cell), _devices(schematic, sch_cell or cell)
+    if not sch:
+        # Physical cells (tap, fill) have port-only schematics; netgen will not compare
+        # circuits without elements.  They match when the layout has no device either
+        # and carries every schematic port.
+        ports_s = set(ngspice_ports(schematic, sch_cell or cell))
+        ports_l = set(ngspice_ports(layout, cell))
+        ok = not lay and ports_s <= ports_l
+        return ok, ("no devices on either side; ports " + " ".join(sorted(ports_s)) if ok else
+                    f"layout devices {len(lay)}, ports layout {sorted(ports_l)} vs schematic {sorted(ports_s)}")
+    setup = sky130() / "libs.tech" / "netgen" / "sky130A_setup.tcl"
+    rpt = outdir / f"{cell}.lvs.txt"
+    p = run(["netgen", "-batch", "lvs", f"{Path(layout).resolve()} {cell}",
+             f"{Path(schematic).resolve()} {sch_cell or cell}", str(setup), str(rpt.resolve()), "-json"],
+            cell, "lvs", cwd=outdir)
+    (outdir / f"{cell}.lvs.log").write_text(p.stdout)
+    text = rpt.read_text() if rpt.exists() else ""
+    both = text + "\n" + p.stdout
+    problems = [b for b in BAD if b.lower() in both.lower()]
+    unique = "Netlists match uniquely" in both
+    final = re.search(r"Final result:\s*(.*)", p.stdout)
+    final = final.group(1).strip() if final else "no final result"
+    ok = unique and final.startswith("Circuits match uniquely") and not problems
+    summary = final if ok else f"{final}; problems: {', '.join(problems) or 'no unique match'}"
+    return ok, summary
+
+
+def _body(path, cell):
+    text = Path(path).read_text()
+    m = re.search(rf"^\.subckt\s+{re.escape(cell)}\b(.*?)^\.ends", text, re.M | re.S | re.I)
+    return m.group(0) if m else ""
+
+
+def _devices(path, cell):
+    return [l for l in _body(path, cell).splitlines()[1:] if l[:1].upper() in ("X", "M")]
+
+
+def ngspice_ports(path, cell):
+    first = _body(path, cell).split("\n", 1)[0]
+    return [p for p in first.split()[2:] if "=" not in p]

@@ -1,0 +1,79 @@
+"""ngspice driver: per-corner trimmed model files (built at run time into build/) and runs.
+
+Models: the kit's *combined* library (libs.tech/combined, the one the kit's xschemrc
+uses).  A trimmed per-corner file holds the corner's parameter file, models_global and
+only the device subcircuits a deck uses; it loads in ~0.1 s instead of ~6 s.
+"""
+import re
+from pathlib import Path
+
+from . import BUILD
+from .tools import StepError, run, sky130, write_atomic
+
+CORNERS = {
+    # name: (fet process, temperature C, VDD)
+    "tt_025C_1v80": ("tt", 25, 1.80),
+    "ss_100C_1v60": ("ss", 100, 1.60),
+    "ff_n40C_1v95": ("ff", -40, 1.95),
+    "tt_100C_1v80": ("tt", 100, 1.80),
+}
+DEVICES = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt", "sky130_fd_pr__pfet_01v8")
+SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\n"
+
+
+def _subckts(text: str, names):
+    out = []
+    for name in names:
+        m = re.search(rf"^\.subckt\s+{re.escape(name)}\s.*?^\.ends\b.*?$", text, re.M | re.S)
+        if not m:
+            raise StepError("-", "models", f"device {name} not found in the kit models")
+        out.append(m.group(0))
+    return out
+
+
+def model_file(corner: str) -> Path:
+    """Return build/models/<process>.spice, writing it if needed (per run, not cached in git)."""
+    proc = CORNERS[corner][0] if corner in CORNERS else corner
+    dest = BUILD / "models" / f"sky130_{proc}_trim.spice"
+    if dest.exists():
+        return dest
+    comb = sky130() / "libs.tech" / "combined" / "continuous"
+    parts = [f"* trimmed from {comb} ({proc}) by pulse_rack.ngspice",
+             ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1",
+             (comb / f"parameters_fet_{proc}.spice").read_text(),
+             (comb / "parameters_res_nom.spice").read_text(),
+             (comb / "parameters_cap_nom.spice").read_text(),
+             (comb / "models_global.spice").read_text()]
+    parts += _subckts((comb / "models_fet.spice").read_text(), DEVICES)
+    write_atomic(dest, "\n".join(parts) + "\n")
+    return dest
+
+
+def run_deck(deck: str, cwd: Path, cell: str, step: str, timeout=600):
+    """Run ngspice in batch on a deck text; returns stdout. Deck must end with .end."""
+    cwd = Path(cwd)
+    cwd.mkdir(parents=True, exist_ok=True)
+    (cwd / ".spiceinit").write_text(SPICEINIT)
+    f = cwd / f"{step}.cir"
+    f.write_text(deck)
+    p = run(["ngspice", "-b", f.name], cell, step, cwd=cwd, timeout=timeout, check=False)
+    (cwd / f"{step}.log").write_text(p.stdout)
+    if p.returncode != 0 or re.search(r"^\s*(Error|ERROR)\b", p.stdout, re.M):
+        tail = "\n".join(p.stdout.splitlines()[-12:])
+        raise StepError(cell, step, f"ngspice failed:\n{tail}")
+    return p.stdout
+
+
+def meas(out: str) -> dict:
+    """Parse `name = value` lines that .meas / print write."""
+    vals = {}
+    for m in re.finditer(r"^\s*([A-Za-z_][\w]*)\s*=\s*([-+0-9.eE]+)", out, re.M):
+        vals[m.group(1).lower()] = float(m.group(2))
+    return vals
+
+
+def subckt_ports(netlist: str, name: str):
+    m = re.search(rf"^\.subckt\s+{re.escape(name)}\s+([^\n]*)", netlist, re.M | re.I)
+    if not m:
+        raise StepError(name, "netlist", "subckt not found")
+    return [p for p in m.group(1).split() if "=" not in p]

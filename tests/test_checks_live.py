@@ -1,0 +1,49 @@
+"""Every check can fail: damaged copies (built in build/faults/) must be reported."""
+import pytest
+
+from conftest import SPECS
+from pulse_rack import BUILD, faults
+from test_views import lef_pins_on_layout
+
+BY = {s["short"]: s for s in SPECS}
+TAP = next(s for s in SPECS if s["kind"] == "tap")
+
+
+def test_poly_spacing_fails_both_decks(results):
+    r = faults.poly_spacing(BY["inv_1"], TAP)
+    mcount, mwhy = r["magic"]
+    kcount, kwhy = r["klayout"]
+    assert mcount > 0 and any("poly.2" in w for w in mwhy), f"Magic missed poly.2: {mwhy}"
+    assert kcount > 0 and any("poly.2" in w for w in kwhy), f"KLayout missed poly.2: {kwhy}"
+    # the undamaged original passes both
+    assert results["cells"]["inv_1"]["steps"]["drc_magic"]["count"] == 0
+    assert results["cells"]["inv_1"]["steps"]["drc_klayout"]["count"] == 0
+
+
+def test_missing_poly_contact_fails_lvs(results):
+    ok, summary = faults.lvs_layout_edit(BY["inv_1"], "polycont")
+    assert not ok, summary
+    assert results["cells"]["inv_1"]["steps"]["lvs"]["ok"]
+
+
+def test_wrong_schematic_w_fails_lvs(results):
+    ok, summary = faults.lvs_schematic_edit(BY["inv_1"], "W=0.52", "W=0.60")
+    assert not ok, summary
+
+
+def test_wrong_model_fails_extracted_sim(results):
+    r = faults.sim_wrong_model(BY["inv_1"])
+    assert not r["ok"], r
+
+
+def test_moved_lef_pin_fails_pin_check(results):
+    spec = BY["inv_1"]
+    text = (BUILD / "views" / "lef" / "pulse_rack.lef").read_text()
+    pin_a = text.split("PIN A", 1)[1].split("END A", 1)[0]
+    rect = [l for l in pin_a.splitlines() if l.strip().startswith("RECT ")][0]
+    v = [float(x) for x in rect.split()[1:5]]
+    moved = rect.replace(rect.strip(), f"RECT {v[0] + 0.3:.3f} {v[1]:.3f} {v[2] + 0.3:.3f} {v[3]:.3f} ;")
+    bad = text.replace(rect, moved, 1)
+    gds = BUILD / "cells" / spec["short"] / f"{spec['name']}.gds"
+    assert lef_pins_on_layout(text, gds, spec["name"]) == []
+    assert lef_pins_on_layout(bad, gds, spec["name"]) != []
