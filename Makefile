@@ -14,6 +14,9 @@ venv: deps
 
 build: venv
 	$(PY) -m pulse_rack.build -j $(J) --publish
+	$(PY) -m pulse_rack.liberty -j $(J)
+	$(PY) -m pulse_rack.liberty report -j $(J)
+	$(PY) -m pulse_rack.openroad -j $(J) --publish
 
 test: venv
 	JOBS=$(J) $(PY) -m pytest -q tests

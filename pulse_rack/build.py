@@ -147,8 +147,9 @@ def run_all(specs, jobs, publish=False):
     if len(taps) != 1:
         raise StepError("-", "arrays", "the library needs exactly one tap cell")
     chk = BUILD / "check" / "check.gds"
-    tops = klayout.check_layout(libgds, chk, names, taps[0])
-    log(f"== library GDS {libgds.relative_to(ROOT)}; check GDS with {len(tops)} frames/arrays")
+    fills = [s["name"] for s in specs if s["kind"] == "fill"]
+    tops = klayout.check_layout(libgds, chk, names, taps[0], fills)
+    log(f"== library GDS {libgds}; check GDS with {len(tops)} frames/arrays")
     stage_t["gds"] = time.time() - t
 
     # 3. DRC, both decks, on every frame and the abutment array

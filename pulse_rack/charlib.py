@@ -12,7 +12,7 @@ Conventions (also written into every Liberty header):
 - Pin capacitance: charge the input source delivers during one full input edge / VDD, at the
   4th slew and 4th load index point, side inputs in a sensitizing state.
 - Leakage: DC operating point per input state, `.option gmin=1e-15`, at the corner
-  temperature; power = VDD * (current drawn from VPWR + VPB).
+  temperature; power = VDD * (current drawn from VPWR, VPB and the inputs held high).
 - Load index per output pin: 7 geometric points from C_max/256 to C_max, where C_max is the
   load at which the slowest arc's output transition reaches 1.5 ns at tt_025C_1v80 (linear
   fit of two probe simulations); so the load range scales with the cell's drive.  The same
@@ -24,12 +24,11 @@ import math
 import os
 import re
 import time
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import BUILD, ROOT
-from .ngspice import CORNERS, meas, model_file, run_deck, subckt_ports
+from . import BUILD, cells
+from .ngspice import CORNERS, extra_models, meas, model_file, run_deck, subckt_ports
 from .tools import StepError, sky130, write_atomic
 
 SLEWS = (0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5)  # ns, as the hd kit
@@ -54,20 +53,14 @@ class Cell:
 
 
 def load_cells(names=None):
-    """All cells under cells/ (or the given dir names / cell names), sorted by name."""
-    cells = []
-    for toml in sorted((ROOT / "cells").glob("*/cell.toml")):
-        d = tomllib.loads(toml.read_text())
-        c = Cell(toml.parent.name, d["name"], d["kind"], list(d.get("inputs", [])),
-                 dict(d.get("outputs", {})), d.get("hd_equivalent", ""), d)
-        if names and c.dir not in names and c.name not in names:
-            continue
-        cells.append(c)
+    """Cells under cells/ (all, or the given dir names / cell names), sorted by name."""
+    specs = cells.all_cells(only=names)
     if names:
-        missing = set(names) - {c.dir for c in cells} - {c.name for c in cells}
+        missing = set(names) - {s["short"] for s in specs} - {s["name"] for s in specs}
         if missing:
             raise StepError(",".join(sorted(missing)), "cells", "no such cell under cells/")
-    return sorted(cells, key=lambda c: c.name)
+    return sorted((Cell(s["short"], s["name"], s["kind"], list(s["inputs"]), dict(s["outputs"]),
+                        s.get("hd_equivalent", ""), s) for s in specs), key=lambda c: c.name)
 
 
 def _cell_build_dirs(cell):
@@ -77,12 +70,24 @@ def _cell_build_dirs(cell):
     return [root / cell.dir, root / cell.name]
 
 
+def canonical(p: Path) -> Path:
+    """Magic writes the same parasitic elements in a run-dependent order, and ngspice's
+    results move by ~1e-4 with the order: simulate a copy with the element lines sorted."""
+    lines = p.read_text().splitlines()
+    head = [l for l in lines if not l[:1] in ("X", "R", "C")]
+    body = sorted((l for l in lines if l[:1] in ("X", "R", "C")), key=lambda l: (l[0], l.split(None, 1)[1]))
+    i = next(k for k, l in enumerate(head) if l.lower().startswith(".ends"))
+    out = p.with_name(p.stem + ".sorted.spice")
+    out.write_text("\n".join(head[:i] + body + head[i:]) + "\n")
+    return out
+
+
 def find_netlist(cell) -> Path:
     """build/cells/<dir or name>/<name>.pex.spice (the Magic-extracted netlist with R and C)."""
     for d in _cell_build_dirs(cell):
         p = d / f"{cell.name}.pex.spice"
         if p.exists():
-            return p
+            return canonical(p)
     raise StepError(cell.name, "netlist", f"no extracted netlist {cell.name}.pex.spice under build/cells/")
 
 
@@ -228,13 +233,17 @@ def _node(pin):
 
 def _deck_head(cell, corner, netlist: Path, subckt: str):
     _, temp, vdd = CORNERS[corner]
-    ports = subckt_ports(netlist.read_text(), subckt)
+    text = netlist.read_text()
+    ports = subckt_ports(text, subckt)
     pins = set(cell.inputs) | set(cell.outputs)
     if set(ports) != pins | set(SUPPLIES):
         raise StepError(cell.name, "netlist", f"subckt {subckt} ports {ports} != spec pins {sorted(pins)} + supplies")
     params = " ".join(f"{_node(p)}0=0 {_node(p)}1=0" for p in cell.inputs)
     lines = [f"* characterization of {subckt} ({cell.name}) at {corner}",
-             f".include {model_file(corner)}", f".include {netlist}",
+             f".include {model_file(corner)}"]
+    extra = extra_models(text, corner)
+    lines += [f".include {extra}"] if extra else []
+    lines += [f".include {netlist}",
              ".option gmin=1e-15", f".temp {temp}",
              f".param vdd={vdd} tr=1e-11 t1=1e-11 t2=1e-9 cl=1e-15 {params}",
              "vvpwr vpwr 0 {vdd}", "vvpb vpb 0 {vdd}", "vvgnd vgnd 0 0", "vvnb vnb 0 0"]
@@ -286,10 +295,9 @@ def _point_cmds(tag, arc, vdd, slew_ns, load_pf, window_s, t1=1e-11):
     return cmds
 
 
-def _run(cell, corner, lines, ctrl, step):
+def _run(subckt, corner, lines, ctrl, step):
     deck = "\n".join(lines + [".control"] + ctrl + [".endc", ".end", ""])
-    wd = CHAR_DIR / "run" / corner / cell.name
-    return meas(run_deck(deck, wd, cell.name, step))
+    return meas(run_deck(deck, CHAR_DIR / "run" / corner / subckt, subckt, step))
 
 
 def _get(vals, key, cell, step):
@@ -312,7 +320,7 @@ def probe(cell, corner, netlist, subckt):
         ctrl += _levels(cell, arc, vdd)
         for l_i, c in enumerate(PROBE_LOADS):
             ctrl += _point_cmds(f"{a_i}_{l_i}", arc, vdd, SLEWS[0], c, PROBE_WINDOW)[:-2]
-    vals = _run(cell, corner, lines, ctrl, "probe") if al else {}
+    vals = _run(subckt, corner, lines, ctrl, "probe") if al else {}
     fits = []
     for a_i, arc in enumerate(al):
         fit = {}
@@ -359,7 +367,7 @@ def sweep(cell, corner, netlist, subckt, fits, points):
         ctrl += _levels(cell, al[a_i], vdd)
         for p_i, (s, c) in enumerate(pts):
             ctrl += _point_cmds(f"{a_i}_{p_i}", al[a_i], vdd, s, c, window(fits[a_i], s, c))
-    vals = _run(cell, corner, lines, ctrl, "sweep")
+    vals = _run(subckt, corner, lines, ctrl, "sweep")
     res = {}
     for a_i, pts in points.items():
         res[a_i] = []
@@ -393,7 +401,7 @@ def pin_caps(cell, corner, netlist, subckt, loads):
                  f"alterparam cl={cl * 1e-12:.6e}", "reset", f"tran {(t2 + ramp + w) / 1000:.4e} {t2 + ramp + w:.6e}",
                  f"meas tran qr_{k} integ i(v_{n}) from={t1:.6e} to={t2:.6e}",
                  f"meas tran qf_{k} integ i(v_{n}) from={t2:.6e} to={t2 + ramp + w:.6e}"]
-    vals = _run(cell, corner, lines, ctrl, "pincap") if ctrl else {}
+    vals = _run(subckt, corner, lines, ctrl, "pincap") if ctrl else {}
     return {p: (abs(_get(vals, f"qr_{k}", cell, "pincap")) / vdd * 1e12,
                 abs(_get(vals, f"qf_{k}", cell, "pincap")) / vdd * 1e12)
             for k, p in enumerate(cell.inputs)}
@@ -408,8 +416,9 @@ def leakage(cell, corner, netlist, subckt):
         for p in cell.inputs:
             n, lv = _node(p), (vdd if st[p] else 0)
             ctrl += [f"alterparam {n}0={lv}", f"alterparam {n}1={lv}"]
-        ctrl += ["reset", "op", f"let lk_{k} = -{vdd}*(i(vvpwr)+i(vvpb))", f"print lk_{k}"]
-    vals = _run(cell, corner, lines, ctrl, "leakage")
+        cur = "+".join(["i(vvpwr)", "i(vvpb)"] + [f"i(v_{_node(p)})" for p in cell.inputs if st[p]])
+        ctrl += ["reset", "op", f"let lk_{k} = -{vdd}*({cur})", f"print lk_{k}"]
+    vals = _run(subckt, corner, lines, ctrl, "leakage")
     return [(st, _get(vals, f"lk_{k}", cell, "leakage") * 1e9) for k, st in enumerate(states)]
 
 

@@ -65,10 +65,15 @@ class RowPlacer:
         return x + w
 
 
-def check_layout(lib_gds: Path, dest: Path, cells, tap):
-    """Write the check GDS: frame__<cell> per cell (three rows, cell between taps, mirrored
-    and flipped), and abut__array (every ordered pair of cells side by side between taps,
-    alternate rows mirrored and flipped)."""
+def check_layout(lib_gds: Path, dest: Path, cells, tap, fills=()):
+    """Write the check GDS: frame__<cell> per cell (four rows, the cell between taps,
+    alternate rows mirrored, the cell flipped in alternate rows), and abut__array: every
+    ordered pair of cells side by side, alternate rows mirrored and flipped.
+
+    Placement rule of the row (tech/row.toml [tap]): taps in neighbouring rows are either
+    aligned or staggered by more than an implant island + 0.38 um (tapcell's half-pitch
+    stagger).  The array keeps its taps aligned: each pair sits in a fixed-width slot
+    [tap, a, b, fill..., tap], padded with the library's fill cells."""
     lay = kdb.Layout()
     lay.read(str(lib_gds))
     frames = []
@@ -82,18 +87,30 @@ def check_layout(lib_gds: Path, dest: Path, cells, tap):
         frames.append(top.name)
     arr = lay.create_cell("abut__array")
     p = RowPlacer(lay, arr)
-    logic = [c for c in cells if c != tap]
-    rowlen = int(60 / lay.dbu)
+    logic = [c for c in cells if c != tap and c not in fills]
+    others = [c for c in cells if c != tap]
+    width = {c: _width(lay, c)[0] for c in cells}
+    fill_w = sorted(((width[f], f) for f in fills), reverse=True)
+    pairs = [(a, b) for a in others for b in others if a in logic or b in logic] or [(a, a) for a in others]
+    slot = max(width[a] + width[b] for a, b in pairs) + 2 * width[tap]
+    rowlen = int(120 / lay.dbu)
     x, r = 0, 0
-    for a in logic:
-        for b in logic:
-            flip = r % 2 == 1
-            x = p.place(tap, x, r)
-            x = p.place(a, x, r, flip)
-            x = p.place(b, x, r, not flip)
-            x = p.place(tap, x, r)
-            if x > rowlen:
-                x, r = 0, r + 1
+    for a, b in pairs:
+        flip = r % 2 == 1
+        x0 = x
+        x = p.place(tap, x, r)
+        x = p.place(a, x, r, flip)
+        x = p.place(b, x, r, not flip)
+        gap = x0 + slot - width[tap] - x
+        for w, f in fill_w:
+            while gap >= w:
+                x = p.place(f, x, r)
+                gap -= w
+        if gap:
+            raise StepError(a, "arrays", f"cannot pad slot by {gap * lay.dbu:.3f} um with fill cells")
+        x = p.place(tap, x, r)
+        if x > rowlen:
+            x, r = 0, r + 1
     dest = Path(dest)
     dest.parent.mkdir(parents=True, exist_ok=True)
     lay.write(str(dest))

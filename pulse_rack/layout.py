@@ -8,6 +8,8 @@ and the boundary with FIXED_BBOX.  Every row number comes from tech/row.toml.
 Families (one parametric generator each):
   tap, fill        physical cells
   inv              nf fingers, per-finger Wn/Wp, Ln/Lp (inverters, clock inverters)
+  gate2            nand2 / nor2: one finger per input, series side n or p
+  buf              two inverter stages (nf1/wn1/wp1/ln1/lp1, nf2/...) (buffers, clock buffers)
 The geometry model is a row of vertical *columns* (contact or gate) shared by the
 n stripe (bottom) and the p stripe (top); li1 routing is per family.
 """
@@ -27,6 +29,7 @@ MCON = 0.17           # ct.1
 LI_W = 0.17           # li.1
 LI_S = 0.17           # li.3
 TAP_W = 0.17
+NPC_EDGE = 0.235      # poly contact to the cell edge: npc enclosure 0.1 + half of npc.2 (0.27)
 TAP_H = 0.47          # tap area >= 0.0701 um^2 (0.17 x 0.41 fails)
 
 
@@ -182,77 +185,202 @@ def _contacts(y0, y1, from_top):
     return out
 
 
+class _Stage:
+    """Geometry of one inverter stage: an input poly contact at the left of its own
+    diffusion, nf fingers (source columns at both ends), drains joined at the lane."""
+
+    def __init__(self, x0, nf, wn, wp, ln=0.15, lp=0.15, name="?"):
+        dv = row()["device"]
+        self.nf, self.wn, self.wp, self.ln, self.lp = nf, wn, wp, ln, lp
+        self.ny0, self.ny1 = dv["ndiff_y0"], dv["ndiff_y0"] + wn
+        self.py1, self.py0 = dv["pdiff_y1"], dv["pdiff_y1"] - wp
+        if self.ny1 > dv["ndiff_top_max"] + 1e-9 or self.py0 < dv["pdiff_bot_min"] - 1e-9:
+            raise ValueError(f"{name}: Wn/Wp exceed the row's stripe limits")
+        lg = max(ln, lp)                       # the gate pitch grows with L
+        self.pcy = dv["pc_y"]
+        self.pcx0 = x0 + 0.235                 # input poly contact
+        self.pcx1 = self.pcx0 + LICON
+        pitch = LICON + 2 * LICON_GATE + lg
+        self.xs = [x0 + 0.46 + k * pitch for k in range(nf + 1)]      # contact columns
+        self.gates = [(self.xs[k] + LICON / 2 + LICON_GATE, self.xs[k + 1] - LICON / 2 - LICON_GATE)
+                      for k in range(nf)]
+        self.dx0 = self.xs[0] - LICON / 2 - DIFF_ENC_END
+        self.dx1 = self.xs[-1] + LICON / 2 + DIFF_ENC_END
+        self.ncont = _contacts(self.ny0, self.ny1, from_top=False)
+        self.pcont = _contacts(self.py0, self.py1, from_top=True)
+        self.drains = self.xs[1::2]
+        # li1 of the input contact: covers two met1 tracks (a router can reach it)
+        self.in_li = (x0 + 0.145, self.pcy - 0.265, self.pcx1, self.pcy + 0.245)
+        # drain columns' li1 span (n contact to p contact)
+        self.drain_y = (min(c for c, _ in self.ncont) - LI_ENC, max(c for _, c in self.pcont) + LI_ENC)
+
+    def next_x0(self):
+        """Origin of a following stage: its diffusion 0.27 (diff/tap.3) from this one."""
+        return self.dx1 + 0.27 - (0.46 - LICON / 2 - DIFF_ENC_END)
+
+    def draw(self, d: Drawing, flavour: str):
+        H = row()["row"]["height"]
+        li_rail = row()["row"]["li_rail_width"] / 2
+        pgate = "pfethvt" if flavour == "hvt" else "pfet"
+        pcy = self.pcy
+        d.rect("ndiff", self.dx0, self.ny0, self.dx1, self.ny1)
+        d.rect("pdiff", self.dx0, self.py0, self.dx1, self.py1)
+        for (g0, g1) in self.gates:
+            gc = (g0 + g1) / 2
+            # each gate keeps its own length from its end cap to the poly lane (which
+            # joins them), so Ln != Lp leaves neither a short overhang (poly.8) nor a notch
+            d.rect("poly", gc - self.ln / 2, self.ny0 - POLY_ENDCAP, gc + self.ln / 2, pcy)
+            d.rect("poly", gc - self.lp / 2, pcy, gc + self.lp / 2, self.py1 + POLY_ENDCAP)
+            d.rect("nfet", gc - self.ln / 2, self.ny0, gc + self.ln / 2, self.ny1)
+            d.rect(pgate, gc - self.lp / 2, self.py0, gc + self.lp / 2, self.py1)
+        # poly lane: contact pad + bar to every gate
+        lane = (pcy - LICON / 2 - PC_ENC_LONG, pcy + LICON / 2 + PC_ENC_LONG)
+        d.rect("poly", self.pcx0 - PC_ENC_SHORT, lane[0], self.pcx1 + PC_ENC_SHORT, lane[1])
+        d.rect("poly", self.pcx1, lane[0], self.gates[-1][1], lane[1])
+        d.rect("polycont", self.pcx0, pcy - LICON / 2, self.pcx1, pcy + LICON / 2)
+        d.rect("locali", *self.in_li)
+        for k, xc in enumerate(self.xs):
+            x0, x1 = xc - LICON / 2, xc + LICON / 2
+            for (c0, c1) in self.ncont:
+                d.rect("ndiffc", x0, c0, x1, c1)
+            for (c0, c1) in self.pcont:
+                d.rect("pdiffc", x0, c0, x1, c1)
+            if k % 2 == 0:     # source: to both rails
+                d.rect("locali", x0, -li_rail, x1, max(c for _, c in self.ncont) + LI_ENC)
+                d.rect("locali", x0, min(c for c, _ in self.pcont) - LI_ENC, x1, H + li_rail)
+            else:              # drain: n contact up to p contact
+                d.rect("locali", x0, self.drain_y[0], x1, self.drain_y[1])
+        if len(self.drains) > 1:
+            self.join(d, self.drains[0] - LICON / 2, self.drains[-1] + LICON / 2)
+
+    def join(self, d, x0, x1):
+        """li1 bar along the lane (drains, or a drain to the next stage's input)."""
+        d.rect("locali", x0, self.pcy - LI_W / 2, x1, self.pcy + LI_W / 2)
+
+    def out_pin(self):
+        x0 = self.drains[0] - LICON / 2
+        return (x0, self.drain_y[0], x0 + LICON, self.drain_y[1])
+
+
+def _width(x_end):
+    t = row()
+    S = t["row"]["site_width"]
+    sites = -(-round((x_end + t["device"]["edge_margin_diff"]) * 1000) // round(S * 1000))
+    return sites * S
+
+
+def _stage_params(L, suffix=""):
+    return dict(nf=L[f"nf{suffix}"], wn=L[f"wn{suffix}"], wp=L[f"wp{suffix}"],
+                ln=L.get(f"ln{suffix}", 0.15), lp=L.get(f"lp{suffix}", 0.15))
+
+
 def gen_inv(spec, flavour):
     """Inverter: A on a poly contact at the left, nf fingers, drains joined into Y."""
-    t = row()
-    H, S = t["row"]["height"], t["row"]["site_width"]
-    dv = t["device"]
+    st = _Stage(0.0, name=spec["name"], **_stage_params(spec["layout"]))
+    d = Drawing(spec["name"], _width(st.dx1))
+    props = frame(d, flavour)
+    st.draw(d, flavour)
+    d.pin("A", "locali", *st.in_li, "input")
+    d.pin("Y", "locali", *st.out_pin(), "output")
+    return d, props
+
+
+def gen_buf(spec, flavour):
+    """Buffer: two inverter stages in a row, each on its own diffusion.  Stage 1
+    (nf1/wn1/wp1/ln1/lp1) takes A; its drains run along the lane to stage 2's input
+    contact; stage 2 (nf2/...) drives X."""
     L = spec["layout"]
-    nf, wn, wp = L["nf"], L["wn"], L["wp"]
-    ln, lp = L.get("ln", 0.15), L.get("lp", 0.15)
+    s1 = _Stage(0.0, name=spec["name"], **_stage_params(L, "1"))
+    s2 = _Stage(s1.next_x0(), name=spec["name"], **_stage_params(L, "2"))
+    d = Drawing(spec["name"], _width(s2.dx1))
+    props = frame(d, flavour)
+    s1.draw(d, flavour)
+    s2.draw(d, flavour)
+    s1.join(d, s1.drains[0] - LICON / 2, s2.in_li[2])
+    # from stage 1's last drain the bar is as tall as the input li1, so no same-net
+    # notch (li.3) is left between a drain column and the input contact
+    d.rect("locali", s1.drains[-1] - LICON / 2, s2.in_li[1], s2.in_li[2], s2.in_li[3])
+    d.pin("A", "locali", *s1.in_li, "input")
+    d.pin("X", "locali", *s2.out_pin(), "output")
+    return d, props
+
+
+def gen_gate2(spec, flavour):
+    """Two-input NAND / NOR, one finger per input: columns c0 - gA - c1 - gB - c2.
+    `stack` = "n" (nand) or "p" (nor) names the series side: there c1 has no contact,
+    c0 is Y and c2 the rail; on the parallel side c0/c2 are the rail and c1 is Y.
+    A's poly contact sits left of c0, far enough for c0's Y li1 to enter the lane
+    (li1 bar c0-c1 at pc_y); B's sits right of c2 as in the inverter."""
+    t = row()
+    H, dv = t["row"]["height"], t["device"]
+    L = spec["layout"]
+    stack = L["stack"]
+    wn, wp, lg = L["wn"], L["wp"], 0.15
     ny0, ny1 = dv["ndiff_y0"], dv["ndiff_y0"] + wn
     py1, py0 = dv["pdiff_y1"], dv["pdiff_y1"] - wp
     if ny1 > dv["ndiff_top_max"] + 1e-9 or py0 < dv["pdiff_bot_min"] - 1e-9:
         raise ValueError(f"{spec['name']}: Wn/Wp exceed the row's stripe limits")
-    lg = max(ln, lp)
-    # A: poly contact at the left, li1 strip covering two met1 tracks
     pcy = dv["pc_y"]
-    pcx0 = 0.235
-    pcx1 = pcx0 + LICON
-    x_first = 0.46          # first source contact centre
     pitch = LICON + 2 * LICON_GATE + lg
-    xs = [x_first + k * pitch for k in range(nf + 1)]          # contact columns
-    gates = [(xs[k] + LICON / 2 + LICON_GATE, xs[k + 1] - LICON / 2 - LICON_GATE) for k in range(nf)]
-    dx0 = xs[0] - LICON / 2 - DIFF_ENC_END
-    dx1 = xs[-1] + LICON / 2 + DIFF_ENC_END
-    sites = -(-round((dx1 + dv["edge_margin_diff"]) * 1000) // round(S * 1000))
-    W = sites * S
-    d = Drawing(spec["name"], W)
+    # A's contact li1 must keep li.3 from c0's li1 in the lane; its poly pad the poly margin
+    # and its npc (0.1 around the contact) half of npc.2 (0.27) from the cell edge
+    a_lic1 = max(dv["edge_margin_poly"] + PC_ENC_SHORT, NPC_EDGE) + LICON
+    c0 = a_lic1 + LI_S + LICON / 2
+    xs = [c0 + k * pitch for k in range(3)]
+    gates = [(xs[k] + LICON / 2 + LICON_GATE, xs[k + 1] - LICON / 2 - LICON_GATE) for k in range(2)]
+    b_lic0 = xs[2] + LICON / 2 - 0.03          # as the inverter's A, mirrored
+    end = max(xs[2] + LICON / 2 + DIFF_ENC_END + dv["edge_margin_diff"],
+              b_lic0 + LICON + PC_ENC_SHORT + dv["edge_margin_poly"],
+              b_lic0 + LICON + dv["edge_margin_li"], b_lic0 + LICON + NPC_EDGE)
+    d = Drawing(spec["name"], _width(end - dv["edge_margin_diff"]))
     props = frame(d, flavour)
     pgate = "pfethvt" if flavour == "hvt" else "pfet"
+    dx0, dx1 = xs[0] - LICON / 2 - DIFF_ENC_END, xs[-1] + LICON / 2 + DIFF_ENC_END
     d.rect("ndiff", dx0, ny0, dx1, ny1)
     d.rect("pdiff", dx0, py0, dx1, py1)
+    lane = (pcy - LICON / 2 - PC_ENC_LONG, pcy + LICON / 2 + PC_ENC_LONG)
     for (g0, g1) in gates:
-        gc = (g0 + g1) / 2
-        d.rect("poly", gc - ln / 2, ny0 - POLY_ENDCAP, gc + ln / 2, ny1 + 0.0001)
-        d.rect("poly", gc - lp / 2, py0 - 0.0001, gc + lp / 2, py1 + POLY_ENDCAP)
-        d.rect("poly", gc - min(ln, lp) / 2, ny1, gc + min(ln, lp) / 2, py0)
-        d.rect("nfet", gc - ln / 2, ny0, gc + ln / 2, ny1)
-        d.rect(pgate, gc - lp / 2, py0, gc + lp / 2, py1)
-    # poly lane: contact pad + bar to every gate
-    d.rect("poly", pcx0 - PC_ENC_SHORT, pcy - LICON / 2 - PC_ENC_LONG,
-           pcx1 + PC_ENC_SHORT, pcy + LICON / 2 + PC_ENC_LONG)
-    d.rect("poly", pcx1, pcy - LICON / 2 - PC_ENC_LONG, gates[-1][1], pcy + LICON / 2 + PC_ENC_LONG)
-    d.rect("polycont", pcx0, pcy - LICON / 2, pcx1, pcy + LICON / 2)
-    a_li = (0.145, pcy - 0.265, pcx1, pcy + 0.245)
-    d.rect("locali", *a_li)
-    d.pin("A", "locali", *a_li, "input")
+        d.rect("poly", g0, ny0 - POLY_ENDCAP, g1, py1 + POLY_ENDCAP)
+        d.rect("nfet", g0, ny0, g1, ny1)
+        d.rect(pgate, g0, py0, g1, py1)
+    pins = {}
+    for name, lic0, bar in (("A", a_lic1 - LICON, (a_lic1, gates[0][0])),
+                            ("B", b_lic0, (gates[1][1], b_lic0))):
+        d.rect("poly", lic0 - PC_ENC_SHORT, lane[0], lic0 + LICON + PC_ENC_SHORT, lane[1])
+        d.rect("poly", bar[0], lane[0], bar[1], lane[1])
+        d.rect("polycont", lic0, pcy - LICON / 2, lic0 + LICON, pcy + LICON / 2)
+        li = (lic0, pcy - 0.265, lic0 + LICON, pcy + 0.245)
+        d.rect("locali", *li)
+        pins[name] = li
     ncont = _contacts(ny0, ny1, from_top=False)
     pcont = _contacts(py0, py1, from_top=True)
     li_rail = t["row"]["li_rail_width"] / 2
-    ydrain = []
+    n_lo, n_hi = min(c for c, _ in ncont) - LI_ENC, max(c for _, c in ncont) + LI_ENC
+    p_lo, p_hi = min(c for c, _ in pcont) - LI_ENC, max(c for _, c in pcont) + LI_ENC
+    bar = (pcy - LI_W / 2, pcy + LI_W / 2)
     for k, xc in enumerate(xs):
         x0, x1 = xc - LICON / 2, xc + LICON / 2
-        for (c0, c1) in ncont:
-            d.rect("ndiffc", x0, c0, x1, c1)
-        for (c0, c1) in pcont:
-            d.rect("pdiffc", x0, c0, x1, c1)
-        if k % 2 == 0:     # source: to both rails
-            d.rect("locali", x0, -li_rail, x1, max(c for _, c in ncont) + LI_ENC)
-            d.rect("locali", x0, min(c for c, _ in pcont) - LI_ENC, x1, H + li_rail)
-        else:              # drain: n contact up to p contact
-            ydrain.append(xc)
-            d.rect("locali", x0, min(c for c, _ in ncont) - LI_ENC, x1,
-                   max(c for _, c in pcont) + LI_ENC)
-    if len(ydrain) > 1:
-        d.rect("locali", ydrain[0] - LICON / 2, pcy - 0.085, ydrain[-1] + LICON / 2, pcy + 0.085)
-    x0 = ydrain[0] - LICON / 2
-    d.pin("Y", "locali", x0, min(c for c, _ in ncont) - LI_ENC, x0 + LICON,
-          max(c for _, c in pcont) + LI_ENC, "output")
+        for side in "np":
+            cont, ctype = (ncont, "ndiffc") if side == "n" else (pcont, "pdiffc")
+            if k == 1 and side == stack:
+                continue                      # inside the series stack: no contact
+            for (c0_, c1_) in cont:
+                d.rect(ctype, x0, c0_, x1, c1_)
+            is_y = (k == 0) if side == stack else (k == 1)
+            if side == "n":
+                d.rect("locali", x0, n_lo if is_y else -li_rail, x1, bar[1] if is_y else n_hi)
+            else:
+                d.rect("locali", x0, bar[0] if is_y else p_lo, x1, p_hi if is_y else H + li_rail)
+    d.rect("locali", xs[0] - LICON / 2, bar[0], xs[1] + LICON / 2, bar[1])
+    y1 = xs[1] - LICON / 2
+    ypin = (y1, n_lo, y1 + LICON, bar[1]) if stack == "p" else (y1, bar[0], y1 + LICON, p_hi)
+    d.pin("A", "locali", *pins["A"], "input")
+    d.pin("B", "locali", *pins["B"], "input")
+    d.pin("Y", "locali", *ypin, "output")
     return d, props
 
 
-GENERATORS = {"fill": gen_fill, "tap": gen_tap, "inv": gen_inv}
+GENERATORS = {"fill": gen_fill, "tap": gen_tap, "inv": gen_inv, "buf": gen_buf, "gate2": gen_gate2}
 
 
 def magic_script(spec, flavour="hvt"):

@@ -128,7 +128,8 @@ def render_library(corner, cells_data):
                "Magic-extracted netlists (R and C parasitics), kit 'combined' models, gmin 1e-15.",
                "Delay 50%-50%; transitions 20-80% (input ramps: 20-80% time = index, linear).",
                "Internal power tables in pJ per transition: energy from VPWR in the edge window,",
-               "minus C_load*VDD^2 on output rise. Leakage: VDD*(I(VPWR)+I(VPB)) at DC per state.",
+               "minus C_load*VDD^2 on output rise. Leakage: VDD*(I(VPWR)+I(VPB)+I(high inputs)) at DC",
+               "per input state; cell_leakage_power = mean over states.",
                "Pin capacitance: input charge over one edge / VDD. Tap and fill cells: LEF only.",
                "Numbers printed with 6 significant digits."]
     lib = {"name": f"pulse_rack__{corner}", "corner": corner, "temp": temp, "vdd": vdd,
@@ -152,7 +153,9 @@ def characterize_all(cells, corners, jobs=None, hd=False, log=print):
     t0 = time.time()
     with ProcessPoolExecutor(max_workers=jobs) as ex:
         futs = []
-        for c in cells:
+        # longest jobs first (netlist size as the estimate) to balance the pool
+        size = lambda c: (charlib.hd_netlist(c.hd) if hd else charlib.find_netlist(c)).stat().st_size
+        for c in sorted(cells, key=size, reverse=True):
             for k in corners:
                 if hd:
                     futs.append(ex.submit(_job, c, k, charlib.hd_netlist(c.hd), c.hd))
@@ -166,7 +169,13 @@ def characterize_all(cells, corners, jobs=None, hd=False, log=print):
 
 
 def lib_cells(names=None):
-    return [c for c in charlib.load_cells(names) if c.kind in LIB_KINDS]
+    out = []
+    for c in charlib.load_cells(names):
+        if c.kind in LIB_KINDS:
+            out.append(c)
+        elif c.kind not in SKIP_KINDS:
+            print(f"liberty: {c.name}: kind '{c.kind}' not characterized yet, left out", file=sys.stderr)
+    return out
 
 
 def write_libraries(cells, corners, out=VIEWS, jobs=None, log=print):
@@ -349,13 +358,13 @@ def _metrics_from_kit(lib, cell):
             "leak": float(kc["cell_leakage_power"]), "leak_states": norm}
 
 
-def write_report(jobs=None, log=print):
+def write_report(jobs=None, names=None, log=print):
     """reports/liberty_vs_hd.md: ours (our tt Liberty data), the kit's hd Liberty, and the
     same bench on the kit's hd netlist.  Everything is (re)simulated here."""
     from liberty.parser import parse_liberty
     from .tools import sky130
     corner = "tt_025C_1v80"
-    cells = [c for c in lib_cells() if c.kind == "comb" and c.hd]
+    cells = [c for c in lib_cells(names) if c.kind == "comb" and c.hd]
     t0 = time.time()
     ours = characterize_all(cells, [corner], jobs, log=log)
     hd = characterize_all(cells, [corner], jobs, hd=True, log=log)
@@ -392,7 +401,7 @@ def write_report(jobs=None, log=print):
                  f"| {f(o['energy'], 1e3)} / {f(k['energy'], 1e3)} / {f(h['energy'], 1e3)} "
                  f"| {f(o['leak'], 1e3)} / {f(k['leak'], 1e3)} / {f(h['leak'], 1e3)} |")
     L += ["", "## Leakage per input state: kit Liberty vs simulation of the kit netlist", "",
-          "Simulation: DC, gmin 1e-15, VDD*(I(VPWR)+I(VPB)).  'disagrees' = ratio outside 0.5-2.", "",
+          "Simulation: DC, gmin 1e-15, VDD*(I(VPWR)+I(VPB)+I(inputs held high)).  'disagrees' = ratio outside 0.5-2.", "",
           "| cell | state | hd lib pW | hd sim pW | lib/sim | ours pW | verdict |", "|---|---|---|---|---|---|---|"]
     for c, w, k, s, r, o in leak_rows:
         verdict = "disagrees" if not (0.5 <= r <= 2) else "agrees"
@@ -419,7 +428,7 @@ def main(argv=None):
     t0 = time.time()
     try:
         if a.mode == "report":
-            write_report(a.j)
+            write_report(a.j, a.cells)
         elif a.mode == "bench":
             cells = [c for c in lib_cells(a.cells) if c.kind == "comb" and (c.hd or not a.hd)]
             res = characterize_all(cells, a.corners, a.j, hd=a.hd)

@@ -55,7 +55,7 @@ def build_cell(name: str, layout_tcl: str, outdir: Path, lef_site: str, lef_clas
     script = f"""
 source layout.tcl
 property LEFsite {lef_site}
-property LEFclass {lef_class}
+property LEFclass {{{lef_class}}}
 property LEFsymmetry "X Y"
 save {name}.mag
 {DRC_TCL}

@@ -77,3 +77,21 @@ def subckt_ports(netlist: str, name: str):
     if not m:
         raise StepError(name, "netlist", "subckt not found")
     return [p for p in m.group(1).split() if "=" not in p]
+
+
+def extra_models(netlist: str, corner: str):
+    """Model file for device subckts a netlist uses beyond DEVICES (e.g. special_nfet_01v8,
+    diode_pw2nd_05v5), taken from the combined models_fet/models_diodes; None if none needed.
+    Include it after model_file(corner) (which holds the corner's fet parameters).
+    Added by the Liberty characterizer (pulse_rack.charlib)."""
+    used = set(re.findall(r"\b(sky130_fd_pr__\w+)", netlist)) - set(DEVICES)
+    if not used:
+        return None
+    proc = CORNERS[corner][0] if corner in CORNERS else corner
+    dest = BUILD / "models" / f"sky130_{proc}_extra_{'_'.join(sorted(u[14:] for u in used))}.spice"
+    if dest.exists():
+        return dest
+    comb = sky130() / "libs.tech" / "combined" / "continuous"
+    text = (comb / "models_fet.spice").read_text() + "\n" + (comb / "models_diodes.spice").read_text()
+    write_atomic(dest, f"* extra devices for {proc} by pulse_rack.ngspice\n" + "\n".join(_subckts(text, sorted(used))) + "\n")
+    return dest

@@ -3,7 +3,6 @@ import pytest
 
 from conftest import SPECS
 from pulse_rack import BUILD, faults
-from test_views import lef_pins_on_layout
 
 BY = {s["short"]: s for s in SPECS}
 TAP = next(s for s in SPECS if s["kind"] == "tap")
@@ -35,15 +34,4 @@ def test_wrong_model_fails_extracted_sim(results):
     r = faults.sim_wrong_model(BY["inv_1"])
     assert not r["ok"], r
 
-
-def test_moved_lef_pin_fails_pin_check(results):
-    spec = BY["inv_1"]
-    text = (BUILD / "views" / "lef" / "pulse_rack.lef").read_text()
-    pin_a = text.split("PIN A", 1)[1].split("END A", 1)[0]
-    rect = [l for l in pin_a.splitlines() if l.strip().startswith("RECT ")][0]
-    v = [float(x) for x in rect.split()[1:5]]
-    moved = rect.replace(rect.strip(), f"RECT {v[0] + 0.3:.3f} {v[1]:.3f} {v[2] + 0.3:.3f} {v[3]:.3f} ;")
-    bad = text.replace(rect, moved, 1)
-    gds = BUILD / "cells" / spec["short"] / f"{spec['name']}.gds"
-    assert lef_pins_on_layout(text, gds, spec["name"]) == []
-    assert lef_pins_on_layout(bad, gds, spec["name"]) != []
+# The moved-LEF-pin fault (class 4) is in tests/test_faults.py, on two cells.

@@ -1,0 +1,132 @@
+"""Liberty views (views/lib/pulse_rack__<corner>.lib): tool acceptance, interpolation against
+re-simulation, regeneration, and unit checks of the characterizer's logic."""
+import re
+from pathlib import Path
+
+import pytest
+
+from pulse_rack import BUILD, charlib, liberty
+from pulse_rack.ngspice import CORNERS
+
+CORNER_LIST = list(CORNERS)
+LIB_CELLS = liberty.lib_cells()
+COMB = [c for c in LIB_CELLS if c.kind == "comb"]
+ALL_CELLS = charlib.load_cells()
+
+
+def committed(corner):
+    p = liberty.lib_path(corner)
+    assert p.exists(), f"{p} missing: run python -m pulse_rack.liberty"
+    return p
+
+
+# ---------------------------------------------------------------- tools read the views
+@pytest.mark.parametrize("corner", CORNER_LIST)
+def test_opensta_reads_and_times(corner):
+    ok, out = liberty.check_opensta(committed(corner), LIB_CELLS, BUILD / "liberty" / "sta_test")
+    bad = [l for l in out.splitlines() if liberty.STA_BAD.match(l)]
+    assert ok, f"OpenSTA: {bad or out[-2000:]}"
+
+
+@pytest.mark.parametrize("corner", CORNER_LIST)
+def test_yosys_reads(corner):
+    ok, out = liberty.check_yosys(committed(corner))
+    assert ok, out[-2000:]
+
+
+@pytest.mark.parametrize("corner", CORNER_LIST)
+def test_cells_present(corner):
+    text = committed(corner).read_text()
+    names = set(re.findall(r'^\s*cell \("([^"]+)"\)', text, re.M))
+    assert names == {c.name for c in LIB_CELLS}
+    for c in ALL_CELLS:
+        if c.kind in liberty.SKIP_KINDS:
+            assert c.name not in names
+    for c in LIB_CELLS:
+        if c.kind == "tie":
+            block = text.split(f'cell ("{c.name}")')[1].split("\n    cell (")[0]
+            assert "dont_touch : true;" in block
+
+
+# ---------------------------------------------------------------- off-grid re-simulation
+@pytest.mark.parametrize("corner", CORNER_LIST)
+@pytest.mark.parametrize("cell", COMB, ids=[c.dir for c in COMB])
+def test_interpolation_matches_simulation(cell, corner):
+    ok, rows = liberty.check_interp(cell, corner, committed(corner))
+    assert ok, "\n".join(f"{k}: sim {s:.5g} ns, table {v:.5g} ns, rel err {e:.3f}" for k, s, v, e in rows)
+
+
+# ---------------------------------------------------------------- regeneration
+@pytest.fixture(scope="session")
+def regenerated():
+    out = BUILD / "liberty" / "regen"
+    liberty.write_libraries(LIB_CELLS, CORNER_LIST, out, log=lambda *a: None)
+    return out
+
+
+@pytest.mark.parametrize("corner", CORNER_LIST)
+def test_committed_equals_regenerated(corner, regenerated):
+    diffs = liberty.compare_liberty(committed(corner).read_text(),
+                                    liberty.lib_path(corner, regenerated).read_text())
+    assert not diffs, "\n".join(diffs[:20])
+
+
+# ---------------------------------------------------------------- the checks can fail
+def test_compare_detects_changed_number():
+    a = "values (\"0.123456, 1.5\");"
+    assert liberty.compare_liberty(a, a.replace("0.123456", "0.123457")) == []  # printing
+    assert liberty.compare_liberty(a, a.replace("0.123456", "0.123476"))
+    assert liberty.compare_liberty(a, a.replace("values", "valuex"))
+
+
+def test_opensta_check_rejects_broken_lib(tmp_path):
+    text = committed("tt_025C_1v80").read_text()
+    broken = tmp_path / "broken.lib"
+    broken.write_text(text.replace('lu_table_template ("del_1_7_7")', 'lu_table_template ("del_x")'))
+    ok, _ = liberty.check_opensta(broken, LIB_CELLS, tmp_path)
+    assert not ok
+
+
+def test_bilinear_exact_on_grid_and_between():
+    x, y = [1.0, 2.0, 4.0], [10.0, 20.0]
+    t = [[1, 2], [3, 5], [7, 11]]
+    assert charlib.bilinear(x, y, t, 2.0, 20.0) == 5
+    assert abs(charlib.bilinear(x, y, t, 3.0, 15.0) - (3 + 5 + 7 + 11) / 4) < 1e-12
+
+
+# ---------------------------------------------------------------- arc logic
+@pytest.mark.parametrize("fn,inputs,table", [
+    ("!A", ["A"], {(0,): 1, (1,): 0}),
+    ("(A^B)", ["A", "B"], {(0, 0): 0, (0, 1): 1, (1, 0): 1, (1, 1): 0}),
+    ("!((A1&A2) | B1)", ["A1", "A2", "B1"], None),
+    ("A B + C'", ["A", "B", "C"], None),
+])
+def test_parse_function(fn, inputs, table):
+    import itertools
+    f = charlib.parse_function(fn)
+    ref = {"!((A1&A2) | B1)": lambda v: not ((v["A1"] and v["A2"]) or v["B1"]),
+           "A B + C'": lambda v: (v["A"] and v["B"]) or not v["C"]}
+    for bits in itertools.product((0, 1), repeat=len(inputs)):
+        v = dict(zip(inputs, bits))
+        want = table[bits] if table else ref[fn](v)
+        assert bool(f(v)) == bool(want), (fn, v)
+
+
+def test_arcs_xor_is_non_unate_and_nand_sensitized():
+    xor = charlib.Cell("x", "x", "comb", ["A", "B"], {"X": "A^B"})
+    senses = sorted((a.inp, a.sense) for a in charlib.arcs(xor))
+    assert senses == [("A", "negative_unate"), ("A", "positive_unate"),
+                      ("B", "negative_unate"), ("B", "positive_unate")]
+    nand = charlib.Cell("n", "n", "comb", ["A", "B"], {"Y": "!(A&B)"})
+    a = charlib.arcs(nand)
+    assert [(x.inp, x.sense, x.side) for x in a] == [("A", "negative_unate", {"B": True}),
+                                                      ("B", "negative_unate", {"A": True})]
+
+
+def test_report_covers_every_comb_cell():
+    rep = liberty.REPORT
+    assert rep.exists(), "run python -m pulse_rack.liberty report"
+    text = rep.read_text()
+    for c in COMB:
+        if c.hd:
+            assert f"| {c.name} | {c.hd} |" in text

@@ -9,19 +9,102 @@ Simulation: Magic-extracted netlist with R and C parasitics, kit combined models
 
 | cell | width um | Magic DRC | KLayout DRC | LVS | svt twin LVS | sim tt | sim ss | tpd tt rise/fall ps | tpd ss rise/fall ps |
 |---|---|---|---|---|---|---|---|---|---|
+| buf_1 | 2.30 | 0 | 0 | pass | pass | pass | pass | 104.9 / 113.7 | 155.9 / 173.9 |
+| buf_16 | 10.12 | 0 | 0 | pass | pass | pass | pass | 80.1 / 121.4 | 120.5 / 177.1 |
+| buf_2 | 2.76 | 0 | 0 | pass | pass | pass | pass | 85.6 / 105.2 | 126.6 / 153.7 |
+| buf_4 | 3.68 | 0 | 0 | pass | pass | pass | pass | 94.7 / 137.3 | 142.7 / 201.1 |
+| buf_8 | 5.98 | 0 | 0 | pass | pass | pass | pass | 84.5 / 125.9 | 127.0 / 183.7 |
+| clkbuf_16 | 10.58 | 0 | 0 | pass | pass | pass | pass | 111.2 / 123.8 | 176.3 / 180.5 |
+| clkbuf_4 | 3.68 | 0 | 0 | pass | pass | pass | pass | 129.5 / 139.1 | 205.5 / 203.6 |
+| clkbuf_8 | 5.98 | 0 | 0 | pass | pass | pass | pass | 116.7 / 128.2 | 184.8 / 186.9 |
+| clkinv_4 | 3.68 | 0 | 0 | pass | pass | pass | pass | 42.1 / 42.9 | 66.0 / 58.1 |
 | fill_1 | 0.46 | 0 | 0 | pass | - | pass (I(VPWR) 0.0e+00 A) | pass (I(VPWR) 0.0e+00 A) | - | - |
 | fill_2 | 0.92 | 0 | 0 | pass | - | pass (I(VPWR) 0.0e+00 A) | pass (I(VPWR) 0.0e+00 A) | - | - |
 | inv_1 | 1.38 | 0 | 0 | pass | pass | pass | pass | 41.1 / 77.8 | 59.6 / 106.6 |
+| inv_16 | 7.82 | 0 | 0 | pass | pass | pass | pass | 17.7 / 29.1 | 25.4 / 37.4 |
+| inv_2 | 1.84 | 0 | 0 | pass | pass | pass | pass | 28.8 / 50.4 | 40.4 / 67.7 |
+| inv_4 | 2.76 | 0 | 0 | pass | pass | pass | pass | 23.3 / 38.3 | 32.0 / 50.6 |
+| inv_8 | 4.60 | 0 | 0 | pass | pass | pass | pass | 19.7 / 32.2 | 27.6 / 41.9 |
+| nand2_1 | 2.30 | 0 | 0 | pass | pass | pass | pass | 62.6 / 81.5 | 100.0 / 111.7 |
+| nor2_1 | 2.30 | 0 | 0 | pass | pass | pass | pass | 42.9 / 148.4 | 62.3 / 216.8 |
 | tap | 1.38 | 0 | 0 | pass | - | pass (I(VPWR) 0.0e+00 A) | pass (I(VPWR) 0.0e+00 A) | - | - |
 
 ## Full swing (extracted, end of each 2 ns vector step)
 
 | cell | corner | vector | output V | model |
 |---|---|---|---|---|
+| buf_1 | tt_025C_1v80 | A=0 | X=0.0000 | X=0 |
+| buf_1 | tt_025C_1v80 | A=1 | X=1.8000 | X=1 |
+| buf_1 | ss_100C_1v60 | A=0 | X=0.0000 | X=0 |
+| buf_1 | ss_100C_1v60 | A=1 | X=1.6000 | X=1 |
+| buf_16 | tt_025C_1v80 | A=0 | X=0.0000 | X=0 |
+| buf_16 | tt_025C_1v80 | A=1 | X=1.8000 | X=1 |
+| buf_16 | ss_100C_1v60 | A=0 | X=0.0000 | X=0 |
+| buf_16 | ss_100C_1v60 | A=1 | X=1.6000 | X=1 |
+| buf_2 | tt_025C_1v80 | A=0 | X=0.0000 | X=0 |
+| buf_2 | tt_025C_1v80 | A=1 | X=1.8000 | X=1 |
+| buf_2 | ss_100C_1v60 | A=0 | X=0.0000 | X=0 |
+| buf_2 | ss_100C_1v60 | A=1 | X=1.6000 | X=1 |
+| buf_4 | tt_025C_1v80 | A=0 | X=0.0000 | X=0 |
+| buf_4 | tt_025C_1v80 | A=1 | X=1.8000 | X=1 |
+| buf_4 | ss_100C_1v60 | A=0 | X=0.0000 | X=0 |
+| buf_4 | ss_100C_1v60 | A=1 | X=1.6000 | X=1 |
+| buf_8 | tt_025C_1v80 | A=0 | X=0.0000 | X=0 |
+| buf_8 | tt_025C_1v80 | A=1 | X=1.8000 | X=1 |
+| buf_8 | ss_100C_1v60 | A=0 | X=0.0000 | X=0 |
+| buf_8 | ss_100C_1v60 | A=1 | X=1.6000 | X=1 |
+| clkbuf_16 | tt_025C_1v80 | A=0 | X=0.0000 | X=0 |
+| clkbuf_16 | tt_025C_1v80 | A=1 | X=1.8000 | X=1 |
+| clkbuf_16 | ss_100C_1v60 | A=0 | X=0.0000 | X=0 |
+| clkbuf_16 | ss_100C_1v60 | A=1 | X=1.6000 | X=1 |
+| clkbuf_4 | tt_025C_1v80 | A=0 | X=0.0000 | X=0 |
+| clkbuf_4 | tt_025C_1v80 | A=1 | X=1.8000 | X=1 |
+| clkbuf_4 | ss_100C_1v60 | A=0 | X=0.0000 | X=0 |
+| clkbuf_4 | ss_100C_1v60 | A=1 | X=1.6000 | X=1 |
+| clkbuf_8 | tt_025C_1v80 | A=0 | X=0.0000 | X=0 |
+| clkbuf_8 | tt_025C_1v80 | A=1 | X=1.8000 | X=1 |
+| clkbuf_8 | ss_100C_1v60 | A=0 | X=0.0000 | X=0 |
+| clkbuf_8 | ss_100C_1v60 | A=1 | X=1.6000 | X=1 |
+| clkinv_4 | tt_025C_1v80 | A=0 | Y=1.8000 | Y=1 |
+| clkinv_4 | tt_025C_1v80 | A=1 | Y=0.0000 | Y=0 |
+| clkinv_4 | ss_100C_1v60 | A=0 | Y=1.6000 | Y=1 |
+| clkinv_4 | ss_100C_1v60 | A=1 | Y=0.0000 | Y=0 |
 | inv_1 | tt_025C_1v80 | A=0 | Y=1.8000 | Y=1 |
 | inv_1 | tt_025C_1v80 | A=1 | Y=0.0000 | Y=0 |
 | inv_1 | ss_100C_1v60 | A=0 | Y=1.6000 | Y=1 |
 | inv_1 | ss_100C_1v60 | A=1 | Y=0.0000 | Y=0 |
+| inv_16 | tt_025C_1v80 | A=0 | Y=1.8000 | Y=1 |
+| inv_16 | tt_025C_1v80 | A=1 | Y=0.0000 | Y=0 |
+| inv_16 | ss_100C_1v60 | A=0 | Y=1.6000 | Y=1 |
+| inv_16 | ss_100C_1v60 | A=1 | Y=0.0000 | Y=0 |
+| inv_2 | tt_025C_1v80 | A=0 | Y=1.8000 | Y=1 |
+| inv_2 | tt_025C_1v80 | A=1 | Y=0.0000 | Y=0 |
+| inv_2 | ss_100C_1v60 | A=0 | Y=1.6000 | Y=1 |
+| inv_2 | ss_100C_1v60 | A=1 | Y=0.0000 | Y=0 |
+| inv_4 | tt_025C_1v80 | A=0 | Y=1.8000 | Y=1 |
+| inv_4 | tt_025C_1v80 | A=1 | Y=0.0000 | Y=0 |
+| inv_4 | ss_100C_1v60 | A=0 | Y=1.6000 | Y=1 |
+| inv_4 | ss_100C_1v60 | A=1 | Y=0.0000 | Y=0 |
+| inv_8 | tt_025C_1v80 | A=0 | Y=1.8000 | Y=1 |
+| inv_8 | tt_025C_1v80 | A=1 | Y=0.0000 | Y=0 |
+| inv_8 | ss_100C_1v60 | A=0 | Y=1.6000 | Y=1 |
+| inv_8 | ss_100C_1v60 | A=1 | Y=0.0000 | Y=0 |
+| nand2_1 | tt_025C_1v80 | A=0,B=0 | Y=1.8000 | Y=1 |
+| nand2_1 | tt_025C_1v80 | A=0,B=1 | Y=1.8000 | Y=1 |
+| nand2_1 | tt_025C_1v80 | A=1,B=0 | Y=1.7999 | Y=1 |
+| nand2_1 | tt_025C_1v80 | A=1,B=1 | Y=0.0000 | Y=0 |
+| nand2_1 | ss_100C_1v60 | A=0,B=0 | Y=1.6000 | Y=1 |
+| nand2_1 | ss_100C_1v60 | A=0,B=1 | Y=1.6000 | Y=1 |
+| nand2_1 | ss_100C_1v60 | A=1,B=0 | Y=1.5999 | Y=1 |
+| nand2_1 | ss_100C_1v60 | A=1,B=1 | Y=0.0000 | Y=0 |
+| nor2_1 | tt_025C_1v80 | A=0,B=0 | Y=1.8000 | Y=1 |
+| nor2_1 | tt_025C_1v80 | A=0,B=1 | Y=0.0000 | Y=0 |
+| nor2_1 | tt_025C_1v80 | A=1,B=0 | Y=0.0000 | Y=0 |
+| nor2_1 | tt_025C_1v80 | A=1,B=1 | Y=0.0000 | Y=0 |
+| nor2_1 | ss_100C_1v60 | A=0,B=0 | Y=1.6000 | Y=1 |
+| nor2_1 | ss_100C_1v60 | A=0,B=1 | Y=0.0001 | Y=0 |
+| nor2_1 | ss_100C_1v60 | A=1,B=0 | Y=0.0000 | Y=0 |
+| nor2_1 | ss_100C_1v60 | A=1,B=1 | Y=0.0000 | Y=0 |
 
 ## Arrays
 
@@ -31,18 +114,33 @@ Simulation: Magic-extracted netlist with R and C parasitics, kit combined models
 
 ## Lone-cell Magic DRC (informational: tap rules need the frame)
 
+- buf_1: All nwells must contain metal-connected N+ taps (nwell.4) x1, P-diff distance to N-tap must be < 15.0um (LU.3) x4, N-diff distance to P-tap must be < 15.0um (LU.2) x4
+- buf_16: All nwells must contain metal-connected N+ taps (nwell.4) x1, P-diff distance to N-tap must be < 15.0um (LU.3) x22, N-diff distance to P-tap must be < 15.0um (LU.2) x22
+- buf_2: All nwells must contain metal-connected N+ taps (nwell.4) x1, P-diff distance to N-tap must be < 15.0um (LU.3) x5, N-diff distance to P-tap must be < 15.0um (LU.2) x5
+- buf_4: All nwells must contain metal-connected N+ taps (nwell.4) x1, P-diff distance to N-tap must be < 15.0um (LU.3) x7, N-diff distance to P-tap must be < 15.0um (LU.2) x7
+- buf_8: All nwells must contain metal-connected N+ taps (nwell.4) x1, P-diff distance to N-tap must be < 15.0um (LU.3) x12, N-diff distance to P-tap must be < 15.0um (LU.2) x12
+- clkbuf_16: All nwells must contain metal-connected N+ taps (nwell.4) x1, P-diff distance to N-tap must be < 15.0um (LU.3) x22, N-diff distance to P-tap must be < 15.0um (LU.2) x22
+- clkbuf_4: All nwells must contain metal-connected N+ taps (nwell.4) x1, P-diff distance to N-tap must be < 15.0um (LU.3) x7, N-diff distance to P-tap must be < 15.0um (LU.2) x7
+- clkbuf_8: All nwells must contain metal-connected N+ taps (nwell.4) x1, P-diff distance to N-tap must be < 15.0um (LU.3) x12, N-diff distance to P-tap must be < 15.0um (LU.2) x12
+- clkinv_4: N-well overlap of P-Diffusion < 36 (diff/tap.8) x5, All nwells must contain metal-connected N+ taps (nwell.4) x1, P-diff distance to N-tap must be < 15.0um (LU.3) x5, N-diff distance to P-tap must be < 15.0um (LU.2) x5
 - fill_1: All nwells must contain metal-connected N+ taps (nwell.4) x1
 - fill_2: All nwells must contain metal-connected N+ taps (nwell.4) x1
 - inv_1: All nwells must contain metal-connected N+ taps (nwell.4) x1, P-diff distance to N-tap must be < 15.0um (LU.3) x2, N-diff distance to P-tap must be < 15.0um (LU.2) x2
+- inv_16: All nwells must contain metal-connected N+ taps (nwell.4) x1, P-diff distance to N-tap must be < 15.0um (LU.3) x17, N-diff distance to P-tap must be < 15.0um (LU.2) x17
+- inv_2: All nwells must contain metal-connected N+ taps (nwell.4) x1, P-diff distance to N-tap must be < 15.0um (LU.3) x3, N-diff distance to P-tap must be < 15.0um (LU.2) x3
+- inv_4: All nwells must contain metal-connected N+ taps (nwell.4) x1, P-diff distance to N-tap must be < 15.0um (LU.3) x5, N-diff distance to P-tap must be < 15.0um (LU.2) x5
+- inv_8: All nwells must contain metal-connected N+ taps (nwell.4) x1, P-diff distance to N-tap must be < 15.0um (LU.3) x9, N-diff distance to P-tap must be < 15.0um (LU.2) x9
+- nand2_1: All nwells must contain metal-connected N+ taps (nwell.4) x1, P-diff distance to N-tap must be < 15.0um (LU.3) x3, N-diff distance to P-tap must be < 15.0um (LU.2) x3
+- nor2_1: All nwells must contain metal-connected N+ taps (nwell.4) x1, P-diff distance to N-tap must be < 15.0um (LU.3) x3, N-diff distance to P-tap must be < 15.0um (LU.2) x3
 - tap: clean
 
 ## Stage times (s)
 
 | stage | seconds |
 |---|---|
-| cells | 1.2 |
-| gds | 0.0 |
-| drc | 3.8 |
+| cells | 5.6 |
+| gds | 2.3 |
+| drc | 18.7 |
 | views | 0.0 |
-| sim | 0.2 |
-| total | 5.2 |
+| sim | 1.3 |
+| total | 28.0 |
