@@ -78,7 +78,7 @@ def canonical(p: Path) -> Path:
     body = sorted((l for l in lines if l[:1] in ("X", "R", "C")), key=lambda l: (l[0], l.split(None, 1)[1]))
     i = next(k for k, l in enumerate(head) if l.lower().startswith(".ends"))
     out = p.with_name(p.stem + ".sorted.spice")
-    out.write_text("\n".join(head[:i] + body + head[i:]) + "\n")
+    write_atomic(out, "\n".join(head[:i] + body + head[i:]) + "\n")   # workers write it concurrently
     return out
 
 

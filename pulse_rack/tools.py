@@ -11,7 +11,10 @@ class StepError(RuntimeError):
 
     def __init__(self, cell, step, msg):
         super().__init__(f"[{cell}] {step}: {msg}")
-        self.cell, self.step = cell, step
+        self.cell, self.step, self.msg = cell, step, msg
+
+    def __reduce__(self):   # so a StepError raised in a pool worker reaches the parent
+        return (StepError, (self.cell, self.step, self.msg))
 
 
 def pdk_root() -> Path:
