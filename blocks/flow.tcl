@@ -4,14 +4,15 @@
 #
 # Everything design- or library-specific comes from params.tcl, which the Python driver
 # writes next to this script's outputs (die/core on the 0.46 x 0.34 grid, the tap pitch
-# from tech/row.toml, cell names, layer choices).  Outputs in the work folder:
-# final.def, final.odb, final.v (flat, with power pins), drt.rpt, antenna.rpt, and
+# from tech/row.toml, cell names taken from cells/*/cell.toml, layer choices).  Outputs in
+# the work folder: final.def, final.odb, final.v (flat, with power pins, every instance),
+# final_sta.v (no power pins, no LEF-only cells), final.spef, drt.rpt, antenna.rpt, and
 # `METRIC key value` lines on stdout that the driver parses.
 #
-# Timing-driven steps need a Liberty.  With `set timing 0` (no Liberty yet) global placement
-# is not timing driven and CTS, resizing and tie insertion are skipped; with `set timing 1`
-# the driver has synthesised the netlist with Yosys against the Liberty and the `timing`
-# blocks below run.
+# `set timing 0`: a structural netlist without Liberty (no timing-driven steps).
+# `set timing 1`: the Yosys netlist with the Liberty and SDC: timing-driven placement,
+# repair_design, (CTS when the design has clock sinks), repair_timing, antenna repair with
+# the library's diode cell, parasitics estimated from the global routes (tech-LEF RC).
 
 source params.tcl
 
@@ -50,19 +51,27 @@ add_global_connection -net VGND -pin_pattern {^(VGND|VNB)$} -ground
 global_connect
 if {$timing} {
     read_sdc $sdc
+    set ::env(TECH_LEF) $tech_lef
+    source $set_rc
+    # Explicit library cells of the RTL (names matching $keep_re) are kept as written.
+    set kept 0
+    foreach inst [$block getInsts] {
+        if {[regexp $keep_re [$inst getName]]} {
+            $inst setDoNotTouch 1
+            incr kept
+        }
+    }
+    metric dont_touch $kept
 }
 step_done read
 
 # ---- floorplan ----------------------------------------------------------------------
 initialize_floorplan -site $site -die_area $die_area -core_area $core_area
 make_tracks
-tapcell -distance $tap_distance -tapcell_master $tap_cell
+# The tap cell also closes every row (endcap): a logic or decap cell at a row end would
+# otherwise have its p-diffusion only 0.135 um inside the end of the nwell (diff/tap.8).
+tapcell -distance $tap_distance -tapcell_master $tap_cell -endcap_master $tap_cell
 global_connect
-if {$timing} {
-    # tie cells for constant nets (needs the tie cell's Liberty function)
-    insert_tiecells $tie_lo_pin
-    insert_tiecells $tie_hi_pin
-}
 step_done floorplan
 
 # ---- power grid ---------------------------------------------------------------------
@@ -82,30 +91,49 @@ if {$padding > 0} {
     set_placement_padding -global -left $padding -right $padding
 }
 if {$timing} {
+    # timing-driven placement runs repair_design inside it too; count what both add
+    set n0 [llength [$block getInsts]]
     global_placement -density $density -timing_driven
+    # resizing and buffering of slew/cap/fanout violations (high-fanout nets)
+    estimate_parasitics -placement
+    repair_design
+    metric repair_design_added [expr {[llength [$block getInsts]] - $n0}]
 } else {
     global_placement -density $density
 }
-if {$timing} {
-    # resizing and buffering (needs the Liberty and the SDC)
-    estimate_parasitics -placement
-    repair_design
-}
 detailed_placement
+step_done place
+
 if {$timing} {
-    clock_tree_synthesis -root_buf $cts_buf -buf_list $cts_buf_list
-    set_propagated_clock [all_clocks]
+    if {$cts} {
+        clock_tree_synthesis -root_buf $cts_root_buf -buf_list $cts_buf_list
+        set_propagated_clock [all_clocks]
+        detailed_placement
+    }
     estimate_parasitics -placement
-    repair_timing
+    repair_timing -setup
+    repair_timing -hold
     detailed_placement
+    step_done repair_timing
 }
+if {$timing} { metric cts_run $cts }
 optimize_mirroring
 check_placement -verbose
-step_done place
 
 # ---- routing ------------------------------------------------------------------------
 set_routing_layers -signal $route_bottom-$route_top
 global_route -congestion_report_file groute_congestion.rpt
+proc count_master {block name} {
+    set n 0
+    foreach inst [$block getInsts] { if {[[$inst getMaster] getName] eq $name} { incr n } }
+    return $n
+}
+if {$timing && $diode_cell ne ""} {
+    set d0 [count_master $block $diode_cell]
+    repair_antennas $diode_cell -iterations 3
+    check_placement
+    metric antenna_diodes_inserted [expr {[count_master $block $diode_cell] - $d0}]
+}
 step_done global_route
 detailed_route -output_drc drt.rpt -verbose 1
 set drv [detailed_route_num_drvs]
@@ -123,6 +151,17 @@ set ant [check_antennas -report_file antenna.rpt]
 metric antenna_violations $ant
 step_done antenna
 
+# ---- parasitics ---------------------------------------------------------------------
+# extract_parasitics (OpenRCX) needs an extraction-rules file even with -lef_rc (RCX-0468)
+# and the library has none: parasitics are estimated from the global routes with the
+# tech-LEF RC of setRC.tcl, and written as SPEF for OpenSTA.
+if {$timing} {
+    estimate_parasitics -global_routing -spef_file final.spef
+    report_wns
+    report_tns
+    step_done extract
+}
+
 # ---- numbers and outputs ------------------------------------------------------------
 set die [$block getDieArea]
 set core [$block getCoreArea]
@@ -132,13 +171,11 @@ metric die_h [expr {[$die dy] / double($dbu)}]
 metric core_w [expr {[$core dx] / double($dbu)}]
 metric core_h [expr {[$core dy] / double($dbu)}]
 set counts [dict create]
-set std_area 0.0
 set logic_area 0.0
 foreach inst [$block getInsts] {
     set m [$inst getMaster]
     dict incr counts [$m getName]
     set a [expr {[$m getWidth] * [$m getHeight] / double($dbu) / double($dbu)}]
-    set std_area [expr {$std_area + $a}]
     if {[lsearch -exact $fill_cells [$m getName]] < 0} {
         set logic_area [expr {$logic_area + $a}]
     }
@@ -150,5 +187,6 @@ metric util [expr {$logic_area / ([$core dx] * [$core dy] / double($dbu) / doubl
 write_def final.def
 write_db final.odb
 write_verilog -include_pwr_gnd final.v
+write_verilog -remove_cells $lef_only_cells final_sta.v
 step_done write
 puts FLOW_DONE

@@ -54,7 +54,14 @@ def build_one(spec, flavour="hvt"):
     tcl, drawing = magic_script(sp, flavour)
     site = row()["row"]["site_name"]
     cls = LEF_CLASS.get(spec["kind"], "CORE")
+    if spec["kind"] == "tie" and "LO" in spec["outputs"]:
+        cls = "CORE TIELOW"
     count, why = magic.build_cell(name, tcl, d, site, cls)
+    if spec["kind"] == "diode":
+        # Magic counts the diode's own junction as gate area too; an antenna cell's pin
+        # offers diffusion only (ANTENNADIFFAREA), as the router's antenna repair expects
+        f = d / f"{name}.lef"
+        f.write_text("".join(l for l in f.read_text().splitlines(True) if "ANTENNAGATEAREA" not in l))
     res["steps"]["layout"] = {"ok": True, "lone_drc": count, "lone_why": why, "width": drawing.width,
                               "time": round(time.time() - t0, 2)}
     t1 = time.time()
@@ -96,7 +103,7 @@ def sim_job(args):
     d = cell_dir(spec) / "sim"
     net = cell_dir(spec) / f"{spec['name']}.pex.spice"
     try:
-        if spec["outputs"] and spec["inputs"]:
+        if spec["outputs"]:         # logic cells and tie cells (no inputs: one vector)
             r = sim.logic_check(spec, net, vlib, corner, d / corner)
             if spec["kind"] == "comb":
                 r["delay"] = sim.delay(spec, net, corner, d / corner)

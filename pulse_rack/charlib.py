@@ -71,9 +71,15 @@ def _cell_build_dirs(cell):
 
 
 def canonical(p: Path) -> Path:
-    """Magic writes the same parasitic elements in a run-dependent order, and ngspice's
-    results move by ~1e-4 with the order: simulate a copy with the element lines sorted."""
-    lines = p.read_text().splitlines()
+    """Magic writes the same parasitic elements in a run-dependent order (and the two nodes
+    of an R or C either way round), and ngspice's results move by ~1e-4 with the order:
+    simulate a copy with the nodes of each R/C and the element lines sorted."""
+    lines = []
+    for l in p.read_text().splitlines():
+        if l[:1] in ("R", "C"):          # two-terminal, symmetric: Magic flips the node order too
+            t = l.split()
+            l = " ".join([t[0], *sorted(t[1:3]), *t[3:]])
+        lines.append(l)
     head = [l for l in lines if not l[:1] in ("X", "R", "C")]
     body = sorted((l for l in lines if l[:1] in ("X", "R", "C")), key=lambda l: (l[0], l.split(None, 1)[1]))
     i = next(k for k, l in enumerate(head) if l.lower().startswith(".ends"))
@@ -110,7 +116,8 @@ def hd_netlist(hd_name: str) -> Path:
         m = re.search(rf"^\.subckt\s+{re.escape(hd_name)}\s.*?^\.ends\b", src.read_text(), re.M | re.S)
         if not m:
             raise StepError(hd_name, "netlist", f"not in {src}")
-        write_atomic(dest, m.group(0) + "\n")
+        from .magic import diode_units_for_ngspice     # the kit netlists use Magic's units
+        write_atomic(dest, diode_units_for_ngspice(m.group(0)) + "\n")
     return dest
 
 
@@ -407,6 +414,9 @@ def pin_caps(cell, corner, netlist, subckt, loads):
             for k, p in enumerate(cell.inputs)}
 
 
+LEAK_NOISE = 1e-6    # nW: below this a negative supply power is solver noise (tie, decap)
+
+
 def leakage(cell, corner, netlist, subckt):
     """[(state dict, power nW)] for every input state (one state if no inputs)."""
     lines, vdd = _deck_head(cell, corner, netlist, subckt)
@@ -419,7 +429,13 @@ def leakage(cell, corner, netlist, subckt):
         cur = "+".join(["i(vvpwr)", "i(vvpb)"] + [f"i(v_{_node(p)})" for p in cell.inputs if st[p]])
         ctrl += ["reset", "op", f"let lk_{k} = -{vdd}*({cur})", f"print lk_{k}"]
     vals = _run(subckt, corner, lines, ctrl, "leakage")
-    return [(st, _get(vals, f"lk_{k}", cell, "leakage") * 1e9) for k, st in enumerate(states)]
+    out = []
+    for k, st in enumerate(states):
+        p = _get(vals, f"lk_{k}", cell, "leakage") * 1e9
+        if p < -LEAK_NOISE:
+            raise StepError(cell.name, f"leakage_{corner}", f"negative leakage {p:.3g} nW at {st}")
+        out.append((st, max(p, 0.0)))     # |p| < 1 fW: solver noise on a cell with no path
+    return out
 
 
 def characterize(cell, corner, netlist=None, subckt=None):

@@ -30,6 +30,8 @@ LI_W = 0.17           # li.1
 LI_S = 0.17           # li.3
 TAP_W = 0.17
 NPC_EDGE = 0.235      # poly contact to the cell edge: npc enclosure 0.1 + half of npc.2 (0.27)
+NPC_ENC = 0.1         # npc around a poly contact
+NPC_S = 0.27          # npc.2
 TAP_H = 0.47          # tap area >= 0.0701 um^2 (0.17 x 0.41 fails)
 
 
@@ -43,6 +45,7 @@ class Drawing:
     width: float
     lines: list = field(default_factory=list)
     pins: list = field(default_factory=list)   # (name, layer, rect, class, use)
+    labels: list = field(default_factory=list)  # (name, layer, rect): net names, not ports
 
     def rect(self, layer, x0, y0, x1, y1):
         assert x1 > x0 and y1 > y0, (layer, x0, y0, x1, y1)
@@ -63,6 +66,9 @@ class Drawing:
             out.append(f"port make {i + 1}")
             out.append(f"port class {cls}")
             out.append(f"port use {use}")
+        for name, layer, (x0, y0, x1, y1) in self.labels:
+            out.append(f"box values {_f(x0)} {_f(y0)} {_f(x1)} {_f(y1)}")
+            out.append(f"label {name} c {layer}")
         for k, v in flavour_props.items():
             out.append(f"property {k} {v}")
         out.append("drc on")
@@ -98,6 +104,8 @@ def frame(d: Drawing, flavour: str, tap: bool = False, islands=((), ())):
     if not tap:
         d.pin("VNB", "pwell", 0, 0, W, e["nwell_y"], "bidirectional", "ground")
         d.pin("VPB", "nwell", 0, e["nwell_y"], W, H, "bidirectional", "power")
+    else:   # plain labels (not ports): extraction then shows the wells tied to the rails
+        d.labels += [("VNB", "pwell", (0, 0, W, e["nwell_y"])), ("VPB", "nwell", (0, e["nwell_y"], W, H))]
     lo = [(0, 0, W, e["implant_y"])]
     hi = [(0, e["implant_y"], W, H)]
     p_isl, n_isl = islands
@@ -187,11 +195,17 @@ def _contacts(y0, y1, from_top):
 
 class _Stage:
     """Geometry of one inverter stage: an input poly contact at the left of its own
-    diffusion, nf fingers (source columns at both ends), drains joined at the lane."""
+    diffusion, nf fingers (source columns at both ends), drains joined at the lane.
 
-    def __init__(self, x0, nf, wn, wp, ln=0.15, lp=0.15, name="?"):
+    ns = 2 (n stack): nf *units* of two gates each; on the n stripe the two nfets of a
+    unit are in series (no contact on the odd columns; columns 0, 4, .. VGND, 2, 6, .. Y),
+    on the p stripe the two pfets are in parallel (even columns VPWR, odd columns Y)."""
+
+    def __init__(self, x0, nf, wn, wp, ln=0.15, lp=0.15, name="?", ns=1):
         dv = row()["device"]
-        self.nf, self.wn, self.wp, self.ln, self.lp = nf, wn, wp, ln, lp
+        if ns not in (1, 2):
+            raise ValueError(f"{name}: n stack ns={ns} (1 or 2 supported)")
+        self.nf, self.wn, self.wp, self.ln, self.lp, self.ns = nf, wn, wp, ln, lp, ns
         self.ny0, self.ny1 = dv["ndiff_y0"], dv["ndiff_y0"] + wn
         self.py1, self.py0 = dv["pdiff_y1"], dv["pdiff_y1"] - wp
         if self.ny1 > dv["ndiff_top_max"] + 1e-9 or self.py0 < dv["pdiff_bot_min"] - 1e-9:
@@ -201,14 +215,14 @@ class _Stage:
         self.pcx0 = x0 + 0.235                 # input poly contact
         self.pcx1 = self.pcx0 + LICON
         pitch = LICON + 2 * LICON_GATE + lg
-        self.xs = [x0 + 0.46 + k * pitch for k in range(nf + 1)]      # contact columns
+        self.xs = [x0 + 0.46 + k * pitch for k in range(ns * nf + 1)]      # contact columns
         self.gates = [(self.xs[k] + LICON / 2 + LICON_GATE, self.xs[k + 1] - LICON / 2 - LICON_GATE)
-                      for k in range(nf)]
+                      for k in range(ns * nf)]
         self.dx0 = self.xs[0] - LICON / 2 - DIFF_ENC_END
         self.dx1 = self.xs[-1] + LICON / 2 + DIFF_ENC_END
         self.ncont = _contacts(self.ny0, self.ny1, from_top=False)
         self.pcont = _contacts(self.py0, self.py1, from_top=True)
-        self.drains = self.xs[1::2]
+        self.drains = self.xs[1::2] if ns == 1 else [x for k, x in enumerate(self.xs) if k % 4 != 0]
         # li1 of the input contact: covers two met1 tracks (a router can reach it)
         self.in_li = (x0 + 0.145, self.pcy - 0.265, self.pcx1, self.pcy + 0.245)
         # drain columns' li1 span (n contact to p contact)
@@ -241,6 +255,9 @@ class _Stage:
         d.rect("locali", *self.in_li)
         for k, xc in enumerate(self.xs):
             x0, x1 = xc - LICON / 2, xc + LICON / 2
+            if self.ns == 2:
+                self._draw_stack_column(d, k, x0, x1, H, li_rail)
+                continue
             for (c0, c1) in self.ncont:
                 d.rect("ndiffc", x0, c0, x1, c1)
             for (c0, c1) in self.pcont:
@@ -253,12 +270,30 @@ class _Stage:
         if len(self.drains) > 1:
             self.join(d, self.drains[0] - LICON / 2, self.drains[-1] + LICON / 2)
 
+    def _draw_stack_column(self, d, k, x0, x1, H, li_rail):
+        """ns = 2: column k's contacts and li1 (see the class docstring)."""
+        bar = (self.pcy - LI_W / 2, self.pcy + LI_W / 2)
+        for (c0, c1) in self.pcont:
+            d.rect("pdiffc", x0, c0, x1, c1)
+        if k % 2:              # p drain (Y) down to the lane bar; n inside the stack
+            d.rect("locali", x0, bar[0], x1, self.drain_y[1])
+            return
+        for (c0, c1) in self.ncont:
+            d.rect("ndiffc", x0, c0, x1, c1)
+        d.rect("locali", x0, min(c for c, _ in self.pcont) - LI_ENC, x1, H + li_rail)
+        if k % 4 == 0:         # n source to VGND
+            d.rect("locali", x0, -li_rail, x1, max(c for _, c in self.ncont) + LI_ENC)
+        else:                  # n drain (Y) up to the lane bar
+            d.rect("locali", x0, self.drain_y[0], x1, bar[1])
+
     def join(self, d, x0, x1):
         """li1 bar along the lane (drains, or a drain to the next stage's input)."""
         d.rect("locali", x0, self.pcy - LI_W / 2, x1, self.pcy + LI_W / 2)
 
     def out_pin(self):
         x0 = self.drains[0] - LICON / 2
+        if self.ns == 2:       # first p drain column, lane bar up to its contacts
+            return (x0, self.pcy - LI_W / 2, x0 + LICON, self.drain_y[1])
         return (x0, self.drain_y[0], x0 + LICON, self.drain_y[1])
 
 
@@ -271,7 +306,7 @@ def _width(x_end):
 
 def _stage_params(L, suffix=""):
     return dict(nf=L[f"nf{suffix}"], wn=L[f"wn{suffix}"], wp=L[f"wp{suffix}"],
-                ln=L.get(f"ln{suffix}", 0.15), lp=L.get(f"lp{suffix}", 0.15))
+                ln=L.get(f"ln{suffix}", 0.15), lp=L.get(f"lp{suffix}", 0.15), ns=L.get(f"ns{suffix}", 1))
 
 
 def gen_inv(spec, flavour):
@@ -310,12 +345,15 @@ def gen_gate2(spec, flavour):
     `stack` = "n" (nand) or "p" (nor) names the series side: there c1 has no contact,
     c0 is Y and c2 the rail; on the parallel side c0/c2 are the rail and c1 is Y.
     A's poly contact sits left of c0, far enough for c0's Y li1 to enter the lane
-    (li1 bar c0-c1 at pc_y); B's sits right of c2 as in the inverter."""
+    (li1 bar c0-c1 at pc_y); B's sits right of c2 as in the inverter.
+    ln / lp (default 0.15): nfet / pfet L (the gate pitch takes the larger); swap_ab = true
+    puts B on the left gate and A on the right one (the series device at the rail is A's)."""
     t = row()
     H, dv = t["row"]["height"], t["device"]
     L = spec["layout"]
     stack = L["stack"]
-    wn, wp, lg = L["wn"], L["wp"], 0.15
+    ln, lp = L.get("ln", 0.15), L.get("lp", 0.15)
+    wn, wp, lg = L["wn"], L["wp"], max(ln, lp)
     ny0, ny1 = dv["ndiff_y0"], dv["ndiff_y0"] + wn
     py1, py0 = dv["pdiff_y1"], dv["pdiff_y1"] - wp
     if ny1 > dv["ndiff_top_max"] + 1e-9 or py0 < dv["pdiff_bot_min"] - 1e-9:
@@ -339,13 +377,16 @@ def gen_gate2(spec, flavour):
     d.rect("ndiff", dx0, ny0, dx1, ny1)
     d.rect("pdiff", dx0, py0, dx1, py1)
     lane = (pcy - LICON / 2 - PC_ENC_LONG, pcy + LICON / 2 + PC_ENC_LONG)
-    for (g0, g1) in gates:
-        d.rect("poly", g0, ny0 - POLY_ENDCAP, g1, py1 + POLY_ENDCAP)
-        d.rect("nfet", g0, ny0, g1, ny1)
-        d.rect(pgate, g0, py0, g1, py1)
+    gcs = [(g0 + g1) / 2 for (g0, g1) in gates]
+    for gc in gcs:             # each side its own L, joined at pc_y (as in _Stage.draw)
+        d.rect("poly", gc - ln / 2, ny0 - POLY_ENDCAP, gc + ln / 2, pcy)
+        d.rect("poly", gc - lp / 2, pcy, gc + lp / 2, py1 + POLY_ENDCAP)
+        d.rect("nfet", gc - ln / 2, ny0, gc + ln / 2, ny1)
+        d.rect(pgate, gc - lp / 2, py0, gc + lp / 2, py1)
     pins = {}
-    for name, lic0, bar in (("A", a_lic1 - LICON, (a_lic1, gates[0][0])),
-                            ("B", b_lic0, (gates[1][1], b_lic0))):
+    left, right = ("B", "A") if L.get("swap_ab") else ("A", "B")
+    for name, lic0, bar in ((left, a_lic1 - LICON, (a_lic1, gcs[0])),
+                            (right, b_lic0, (gcs[1], b_lic0))):
         d.rect("poly", lic0 - PC_ENC_SHORT, lane[0], lic0 + LICON + PC_ENC_SHORT, lane[1])
         d.rect("poly", bar[0], lane[0], bar[1], lane[1])
         d.rect("polycont", lic0, pcy - LICON / 2, lic0 + LICON, pcy + LICON / 2)
@@ -380,7 +421,162 @@ def gen_gate2(spec, flavour):
     return d, props
 
 
-GENERATORS = {"fill": gen_fill, "tap": gen_tap, "inv": gen_inv, "buf": gen_buf, "gate2": gen_gate2}
+def _diff_contacts(d, xc, cont, ctype):
+    for (c0, c1) in cont:
+        d.rect(ctype, xc - LICON / 2, c0, xc + LICON / 2, c1)
+
+
+def _poly_contact(d, x0, yc, pad):
+    """Poly contact (licon on poly) at x0..x0+LICON, centred on yc; `pad` = poly x range."""
+    d.rect("poly", pad[0], yc - LICON / 2 - PC_ENC_LONG, pad[1], yc + LICON / 2 + PC_ENC_LONG)
+    d.rect("polycont", x0, yc - LICON / 2, x0 + LICON, yc + LICON / 2)
+
+
+def gen_tie(spec, flavour):
+    """Tie cell (both tiehi and tielo; `out` = "HI" or "LO" names the exposed pin).  Two
+    cross-coupled devices, no gate on a rail: the nfet (gate HI) holds LO at VGND, the
+    hvt pfet (gate LO) holds HI at VPWR.  The p stripe sits 0.36 right of the n stripe, so
+    the two gate lines run side by side (poly.2) and both poly contacts share the lane:
+        n stripe: VGND | gn | LO          p stripe: HI | gp | VPWR
+    gn's contact (HI) is left of its gate line, gp's (LO) right of its own."""
+    t = row()
+    H, dv = t["row"]["height"], t["device"]
+    L = spec["layout"]
+    wn, wp, lg = L["wn"], L["wp"], L.get("l", 0.15)
+    ny0, ny1 = dv["ndiff_y0"], dv["ndiff_y0"] + wn
+    py1, py0 = dv["pdiff_y1"], dv["pdiff_y1"] - wp
+    pcy = dv["pc_y"]
+    li_rail = t["row"]["li_rail_width"] / 2
+    pitch = LICON + 2 * LICON_GATE + lg
+    xa = dv["edge_margin_diff"] + DIFF_ENC_END + LICON / 2           # VGND column
+    xb = xa + pitch                                                  # LO column (n drain)
+    shift = lg + 0.21                                                # poly.2 between the gate lines
+    xh, xv = xa + shift, xb + shift                                  # HI, VPWR columns (p stripe)
+    gn = (xa + LICON / 2 + LICON_GATE, xb - LICON / 2 - LICON_GATE)
+    gp = (xh + LICON / 2 + LICON_GATE, xv - LICON / 2 - LICON_GATE)
+    hi_c = max(NPC_EDGE, dv["edge_margin_poly"] + PC_ENC_SHORT)      # gn contact, above VGND's column
+    lo_c = max(gp[0], hi_c + LICON + 2 * NPC_ENC + NPC_S)            # gp contact: npc.2 from gn's
+    end = max(xv + LICON / 2 + DIFF_ENC_END + dv["edge_margin_diff"],
+              lo_c + LICON + PC_ENC_SHORT + dv["edge_margin_poly"], lo_c + LICON + NPC_EDGE)
+    d = Drawing(spec["name"], _width(end - dv["edge_margin_diff"]))
+    props = frame(d, flavour)
+    pgate = "pfethvt" if flavour == "hvt" else "pfet"
+    d.rect("ndiff", xa - LICON / 2 - DIFF_ENC_END, ny0, xb + LICON / 2 + DIFF_ENC_END, ny1)
+    d.rect("pdiff", xh - LICON / 2 - DIFF_ENC_END, py0, xv + LICON / 2 + DIFF_ENC_END, py1)
+    lane_top = pcy + LICON / 2 + PC_ENC_LONG
+    lane_bot = pcy - LICON / 2 - PC_ENC_LONG
+    d.rect("poly", gn[0], ny0 - POLY_ENDCAP, gn[1], lane_top)
+    d.rect("nfet", gn[0], ny0, gn[1], ny1)
+    d.rect("poly", gp[0], lane_bot, gp[1], py1 + POLY_ENDCAP)
+    d.rect(pgate, gp[0], py0, gp[1], py1)
+    _poly_contact(d, hi_c, pcy, (hi_c - PC_ENC_SHORT, gn[1]))
+    _poly_contact(d, lo_c, pcy, (gp[0], lo_c + LICON + PC_ENC_SHORT))
+    ncont = _contacts(ny0, ny1, from_top=False)
+    pcont = _contacts(py0, py1, from_top=True)
+    for xc in (xa, xb):
+        _diff_contacts(d, xc, ncont, "ndiffc")
+    for xc in (xh, xv):
+        _diff_contacts(d, xc, pcont, "pdiffc")
+    n_lo, n_hi = min(c for c, _ in ncont) - LI_ENC, max(c for _, c in ncont) + LI_ENC
+    p_lo, p_hi = min(c for c, _ in pcont) - LI_ENC, max(c for _, c in pcont) + LI_ENC
+    c_lo, c_hi = pcy - LICON / 2, pcy + LICON / 2                    # poly contacts' li rows
+    d.rect("locali", xa - LICON / 2, -li_rail, xa + LICON / 2, n_hi)                 # VGND
+    d.rect("locali", xv - LICON / 2, p_lo, xv + LICON / 2, H + li_rail)              # VPWR
+    # LO: n drain column up to the lane, bar right over gp's contact
+    lo_col = (xb - LICON / 2, n_lo, xb + LICON / 2, c_hi)
+    d.rect("locali", *lo_col)
+    d.rect("locali", xb - LICON / 2, c_lo, lo_c + LICON + LI_ENC, c_hi)
+    # HI: p drain column down to a bar one li.3 above LO's, left to gn's contact
+    hb = c_hi + LI_S
+    hi_col = (xh - LICON / 2, hb, xh + LICON / 2, p_hi)
+    d.rect("locali", *hi_col)
+    d.rect("locali", hi_c, hb, xh + LICON / 2, hb + LI_W)
+    d.rect("locali", hi_c, c_lo - LI_ENC, hi_c + LICON, hb + LI_W)
+    out = L["out"]
+    if out == "HI":
+        d.pin("HI", "locali", *hi_col, "output")
+    elif out == "LO":
+        d.pin("LO", "locali", *lo_col, "output")
+    else:
+        raise ValueError(f"{spec['name']}: tie out must be HI or LO")
+    return d, props
+
+
+def gen_decap(spec, flavour):
+    """Decoupling capacitor: one long nfet (gate to VPWR, source/drain to VGND) under one
+    long pfet (gate to VGND, source/drain to VPWR), each with a contact column at both ends.
+    The gates are separate poly: the nfet gate rises to a contact in the lane at the left
+    column (li1 down from VPWR), the pfet gate falls to a contact at the right column (li1
+    up from VGND), one poly.2 above the nfet gate."""
+    t = row()
+    H, dv = t["row"]["height"], t["device"]
+    L = spec["layout"]
+    wn, wp = L["wn"], L["wp"]
+    d = Drawing(spec["name"], L["sites"] * t["row"]["site_width"])
+    props = frame(d, flavour)
+    li_rail = t["row"]["li_rail_width"] / 2
+    ny0, ny1 = dv["ndiff_y0"], dv["ndiff_y0"] + wn
+    py1, py0 = dv["pdiff_y1"], dv["pdiff_y1"] - wp
+    xl = dv["edge_margin_diff"] + DIFF_ENC_END + LICON / 2
+    xr = d.width - xl
+    g = (xl + LICON / 2 + LICON_GATE, xr - LICON / 2 - LICON_GATE)
+    pgate = "pfethvt" if flavour == "hvt" else "pfet"
+    d.rect("ndiff", xl - LICON / 2 - DIFF_ENC_END, ny0, xr + LICON / 2 + DIFF_ENC_END, ny1)
+    d.rect("pdiff", xl - LICON / 2 - DIFF_ENC_END, py0, xr + LICON / 2 + DIFF_ENC_END, py1)
+    n_top = ny1 + POLY_ENDCAP
+    d.rect("poly", g[0], ny0 - POLY_ENDCAP, g[1], n_top)
+    d.rect("nfet", g[0], ny0, g[1], ny1)
+    d.rect("poly", g[0], py0 - POLY_ENDCAP, g[1], py1 + POLY_ENDCAP)
+    d.rect(pgate, g[0], py0, g[1], py1)
+    ync = dv["pc_y"]                                                 # nfet gate contact
+    ypc = n_top + 0.21 + PC_ENC_LONG + LICON / 2                     # pfet gate contact
+    if ypc + LICON / 2 + 0.235 > py0 + 1e-9 or ync - LICON / 2 - 0.19 < ny1 - 1e-9:
+        raise ValueError(f"{spec['name']}: Wn/Wp leave no room for the gate contacts")
+    cl = max(xl - LICON / 2, NPC_EDGE)
+    cr = min(xr - LICON / 2, d.width - NPC_EDGE - LICON)
+    _poly_contact(d, cl, ync, (cl - PC_ENC_SHORT, g[0] + LICON))
+    d.rect("poly", g[0], n_top - 0.01, g[0] + LICON, ync)
+    _poly_contact(d, cr, ypc, (g[1] - LICON, cr + LICON + PC_ENC_SHORT))
+    d.rect("poly", g[1] - LICON, ypc, g[1], py0 - POLY_ENDCAP + 0.01)
+    ncont = _contacts(ny0, ny1, from_top=False)
+    pcont = _contacts(py0, py1, from_top=True)
+    for xc in (xl, xr):
+        _diff_contacts(d, xc, ncont, "ndiffc")
+        _diff_contacts(d, xc, pcont, "pdiffc")
+    n_hi = max(c for _, c in ncont) + LI_ENC
+    p_lo = min(c for c, _ in pcont) - LI_ENC
+    d.rect("locali", xl - LICON / 2, -li_rail, xl + LICON / 2, n_hi)                 # VGND
+    d.rect("locali", xl - LICON / 2, ync - LICON / 2 - LI_ENC, xl + LICON / 2, H + li_rail)
+    d.rect("locali", cl, ync - LICON / 2 - LI_ENC, cl + LICON, ync + LICON / 2 + LI_ENC)
+    d.rect("locali", xr - LICON / 2, -li_rail, xr + LICON / 2, ypc + LICON / 2 + LI_ENC)
+    d.rect("locali", cr, ypc - LICON / 2 - LI_ENC, cr + LICON, ypc + LICON / 2 + LI_ENC)
+    d.rect("locali", xr - LICON / 2, p_lo, xr + LICON / 2, H + li_rail)              # VPWR
+    return d, props
+
+
+def gen_diode(spec, flavour):
+    """Antenna diode: an n+ diffusion diode in the p-well (diode_pw2nd_05v5), one column of
+    contacts per 0.34 um, li1 pin DIODE reaching two met1 tracks."""
+    t = row()
+    dv = t["device"]
+    L = spec["layout"]
+    d = Drawing(spec["name"], L["sites"] * t["row"]["site_width"])
+    props = frame(d, flavour)
+    x0 = dv["edge_margin_diff"]
+    x1 = d.width - dv["edge_margin_diff"]
+    y0, y1 = dv["ndiff_y0"], dv["ndiff_y0"] + L["h"]
+    d.rect("ndiode", x0, y0, x1, y1)
+    cont = _contacts(y0, y1, from_top=False)
+    xc = d.width / 2
+    _diff_contacts(d, xc, cont, "ndiodec")
+    pin = (xc - LICON / 2, min(c for c, _ in cont) - LI_ENC, xc + LICON / 2, dv["pc_y"] + 0.245)
+    d.rect("locali", *pin)
+    d.pin("DIODE", "locali", *pin, "input")
+    return d, props
+
+
+GENERATORS = {"fill": gen_fill, "tap": gen_tap, "inv": gen_inv, "buf": gen_buf, "gate2": gen_gate2,
+              "tie": gen_tie, "decap": gen_decap, "diode": gen_diode}
 
 
 def magic_script(spec, flavour="hvt"):

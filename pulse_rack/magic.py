@@ -1,8 +1,12 @@
 """Magic driver: draw a cell from its generated Tcl, DRC, GDS, LVS/PEX extraction, LEF."""
 import re
+import sys
 from pathlib import Path
 
 from .tools import StepError, run, sky130, write_atomic
+
+
+CRASH_RETRIES = 2
 
 
 def rcfile():
@@ -14,8 +18,19 @@ def magic(script: str, cwd: Path, cell: str, step: str, timeout=600):
     cwd.mkdir(parents=True, exist_ok=True)
     f = cwd / f"{step}.tcl"
     f.write_text(script)
-    p = run(["magic", "-dnull", "-noconsole", "-rcfile", rcfile(), f.name],
-            cell, step, cwd=cwd, timeout=timeout)
+    for attempt in range(1, CRASH_RETRIES + 2):
+        p = run(["magic", "-dnull", "-noconsole", "-rcfile", rcfile(), f.name],
+                cell, step, cwd=cwd, timeout=timeout, check=False)
+        if p.returncode >= 0 or attempt > CRASH_RETRIES:
+            break
+        # Magic 8.3 here very rarely dies on a signal (SIGSEGV, about 1 run in 100-200 under
+        # a loaded parallel build, never when the same script is rerun): the script is
+        # deterministic, so run it again from scratch and say so in the log.
+        print(f"WARNING [{cell}] {step}: magic killed by signal {-p.returncode}, rerun {attempt}",
+              file=sys.stderr, flush=True)
+    if p.returncode != 0:
+        tail = "\n".join(p.stdout.splitlines()[-15:])
+        raise StepError(cell, step, f"magic exited {p.returncode}:\n{tail}")
     (cwd / f"{step}.log").write_text(p.stdout)
     if "MAGIC_DONE" not in p.stdout:
         tail = "\n".join(p.stdout.splitlines()[-15:])
@@ -94,7 +109,24 @@ puts MAGIC_DONE
 quit -noprompt
 """
     magic(script, outdir, name, "magic_extract")
+    pex = outdir / f"{name}.pex.spice"
+    pex.write_text(diode_units_for_ngspice(pex.read_text()))
     return parse_drc(out)
+
+
+def diode_units_for_ngspice(text: str) -> str:
+    """Magic (the kit tech file: a=area*1E12 p=perim*1E6) writes diode area/perim in um^2/um
+    scaled by 1e12/1e6, the convention the kit netlists and LVS use.  Under ngspice with the
+    models' `.option scale=1u` the diode subcircuit takes them unscaled: area=3.38e11 gives
+    0.67 mA of reverse current where area=0.338 gives 3.4 fA (measured).  The simulation
+    netlist (.pex.spice) therefore carries um^2/um; the LVS netlist keeps Magic's values."""
+    out = []
+    for line in text.splitlines(True):
+        if "sky130_fd_pr__diode_" in line:
+            line = re.sub(r"\barea=(\S+)", lambda m: f"area={float(m.group(1)) * 1e-12:.6g}", line)
+            line = re.sub(r"\bperim=(\S+)", lambda m: f"perim={float(m.group(1)) * 1e-6:.6g}", line)
+        out.append(line)
+    return "".join(out)
 
 
 def drc_gds(gds: Path, cells, cwd: Path, tag="drc"):

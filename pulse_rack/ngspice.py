@@ -93,5 +93,8 @@ def extra_models(netlist: str, corner: str):
         return dest
     comb = sky130() / "libs.tech" / "combined" / "continuous"
     text = (comb / "models_fet.spice").read_text() + "\n" + (comb / "models_diodes.spice").read_text()
-    write_atomic(dest, f"* extra devices for {proc} by pulse_rack.ngspice\n" + "\n".join(_subckts(text, sorted(used))) + "\n")
+    # resistors (e.g. the kit's conb_1 uses res_generic_po) need the file's global .params: take it whole
+    res = sorted(u for u in used if u.startswith("sky130_fd_pr__res_"))
+    parts = _subckts(text, sorted(used - set(res))) + ([(comb / "models_resistors.spice").read_text()] if res else [])
+    write_atomic(dest, f"* extra devices for {proc} by pulse_rack.ngspice\n" + "\n".join(parts) + "\n")
     return dest

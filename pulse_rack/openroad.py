@@ -1,35 +1,73 @@
-"""Block flow: place and route a small block of the library's own cells with plain OpenROAD
-(blocks/flow.tcl), then sign it off: Magic merge to GDS, Magic DRC drc(full), the kit's
-KLayout deck, Magic extraction and netgen LVS against the flat power-aware netlist.
+"""Block flow: synthesise (Yosys, pulse_rack.yosys) and place and route a block of the
+library's own cells with plain OpenROAD (blocks/flow.tcl), then sign it off: Magic merge to
+GDS, Magic DRC drc(full), the kit's KLayout deck, Magic extraction and netgen LVS against the
+flat power-aware netlist, OpenSTA at tt and ss on the routed netlist with its SPEF.
 
-    python -m pulse_rack.openroad [--design ring_chain] [-j 3]
+    python -m pulse_rack.openroad [--design pulse_block] [-j 3] [--publish]
 
 Needs a library build in $PULSE_RACK_BUILD (python -m pulse_rack.build) for the tech LEF,
-cell LEF, library GDS and cell SPICE.  Everything goes into $PULSE_RACK_BUILD/block/<design>/;
-nothing routed is written into the repository.
+cell LEF, library GDS and cell SPICE, and the Liberty in views/lib (python -m
+pulse_rack.liberty).  Everything goes into $PULSE_RACK_BUILD/block/<design>/; nothing routed
+is written into the repository (--publish writes reports/block.md and the small PNG).
 
-No Liberty yet: the block is a structural netlist (blocks/<design>.v) and the flow runs with
-`timing 0` (no timing-driven placement, no CTS, no resizing, no tie insertion).  Once the
-Liberty exists, `synthesize()` (Yosys) produces the netlist and `run_flow(..., timing=True)`
-turns those steps on; `synthesize()` refuses to run until the Liberty is there.
+A design with blocks/<design>.sdc is RTL: synthesised, timing-driven flow, STA.  A design
+without one (ring_chain) is a structural netlist run with `timing 0`.
+The library cells the flow uses (tap, fillers, decap, diode, clock buffers) are taken from
+cells/*/cell.toml at run time (pulse_rack.cells), never from a fixed list.
 """
 import argparse
 import json
 import math
+import os
 import re
 import shutil
 import sys
 import time
 from pathlib import Path
 
-from . import BUILD, ROOT, klayout, magic
+from . import BUILD, ROOT, cells, klayout, magic, yosys
 from .row import row
 from .tools import StepError, run, sky130, write_atomic
 
 BLOCKS = ROOT / "blocks"
-TAP = "pulse_rack__tap"
-FILLS = ("pulse_rack__fill_2", "pulse_rack__fill_1")
+PLATFORM = ROOT / "platform" / "pulse_rack"
+LIB_DIR = ROOT / "views" / "lib"          # the committed Liberty (tests check it regenerates);
+                                          # --liberty-dir sets another folder for a run
 LIBERTY = "pulse_rack__tt_025C_1v80.lib"
+STA_CORNERS = ("tt_025C_1v80", "ss_100C_1v60")
+KEEP_RE = r"(^|[.])x_"                   # explicit library cells of the RTL: dont_touch
+DEFAULT_DESIGN = "pulse_block"
+DESIGN_NOTES = {
+    "pulse_block": "Design `blocks/pulse_block.v` (combinational: no register in 0.1): 8-bit adder, "
+                   "3:8 decoder, parity and equality of two bytes; a clock tree from port `clk` "
+                   "(clkbuf_16 -> 2 x clkbuf_8 -> 4 x clkbuf_4) gated by eight enables (nand2 + "
+                   "clkinv_4) to `gclk`; buf_1..buf_16 and inv_1..inv_16 drive ladders on two "
+                   "outputs; a constant ID from tie cells (Yosys hilomap); an antenna diode on `clk`. "
+                   "The `x_*` instances are written in the RTL and kept dont_touch.",
+}
+
+
+def library_roles(specs=None):
+    """Cell names by role, from cells/*/cell.toml (kind and name), read at run time."""
+    specs = specs or cells.all_cells()
+    by_kind = {}
+    for s in specs:
+        by_kind.setdefault(s["kind"], []).append(s)
+    taps = by_kind.get("tap", [])
+    if len(taps) != 1:
+        raise StepError("-", "openroad", "the library needs exactly one tap cell")
+    sites = lambda s: s["layout"].get("sites", 1)
+    fills = sorted(by_kind.get("decap", []) + by_kind.get("fill", []), key=sites, reverse=True)
+    if not by_kind.get("fill"):
+        raise StepError("-", "openroad", "the library has no fill cell")
+    clkbufs = sorted((s for s in by_kind.get("comb", []) if s["short"].startswith("clkbuf_")),
+                     key=lambda s: int(s["short"].split("_")[-1]))
+    diodes = by_kind.get("diode", [])
+    return {"tap": taps[0]["name"], "fills": [s["name"] for s in fills],
+            "lef_only": [s["name"] for s in taps + by_kind.get("fill", [])],
+            "diode": diodes[0]["name"] if diodes else "",
+            "clkbufs": [s["name"] for s in clkbufs],
+            "sequential": bool(by_kind.get("seq"))}
 
 # Power grid: met1 follow-pins (row rail width from tech/row.toml) + met4/met5 straps.
 PDN = {"m4_width": 1.2, "m5_width": 1.6}
@@ -62,16 +100,9 @@ def ring_chain_verilog(chains=8, stages=32, cell="pulse_rack__inv_1"):
     return "\n".join(lines) + "\n"
 
 
-def synthesize(rtl, top, workdir, liberty=None):
-    """Yosys synthesis onto the library (the slot for when the Liberty exists).
-
-    Not implemented yet: it needs views/lib/pulse_rack__tt_025C_1v80.lib (dfflibmap, abc
-    -liberty, hilomap with the tie cell, setundef, splitnets, opt_clean -purge,
-    write_verilog -noattr).  Refuses rather than faking a netlist."""
-    lib = Path(liberty) if liberty else BUILD / "views" / "lib" / LIBERTY
-    if not lib.exists():
-        raise StepError(top, "synthesis", f"no Liberty at {lib}: the block must be a structural netlist")
-    raise NotImplementedError("Yosys synthesis: to be written once the Liberty exists")
+def is_rtl(design):
+    """RTL designs come with an SDC and go through Yosys and the timing-driven flow."""
+    return (BLOCKS / f"{design}.sdc").exists()
 
 
 # ---- floorplan ------------------------------------------------------------------------
@@ -94,18 +125,39 @@ def instances(netlist: Path):
     return counts
 
 
-def floorplan(netlist: Path, cell_lef: Path, util=0.5, margin_sites=12, margin_tracks=14):
+def tap_pitch_default():
+    return row()["tap"]["tap_pitch"]
+
+
+def check_fits_between_taps(counts, sizes, tap, pitch, top="-"):
+    """Every cell of the netlist must fit in the gap between two taps of a row (in-row tap
+    pitch minus the tap width), or detailed placement cannot legalise it."""
+    gap = pitch - sizes[tap][0]
+    wide = sorted((sizes[c][0], c) for c in counts if c != tap and sizes[c][0] > gap + 1e-6)
+    if wide:
+        raise StepError(wide[-1][1], "floorplan",
+                        f"{top}: cell width {wide[-1][0]:.2f} um > gap between taps {gap:.2f} um "
+                        f"(tap pitch {pitch} um in a row, tech/row.toml [tap] tap_pitch); too wide: "
+                        + ", ".join(f"{c} {w:.2f}" for w, c in wide))
+
+
+def floorplan(netlist: Path, cell_lef: Path, util=0.5, margin_sites=12, margin_tracks=14, tap_pitch=None,
+              top="-"):
     """Square-ish core for `util` (logic + taps), die and core corners on the site (x) and
     track (y) grid, an integer number of rows."""
     r = row()
     site, h, tp = r["row"]["site_width"], r["row"]["height"], r["row"]["track_pitch"]
+    pitch = tap_pitch or tap_pitch_default()
     sizes = lef_sizes(cell_lef)
-    area = sum(sizes[c][0] * sizes[c][1] * n for c, n in instances(netlist).items())
-    tap_w = sizes[TAP][0]
-    area *= 1 + tap_w / r["tap"]["tap_pitch"]          # taps: one per pitch per row
+    counts = instances(netlist)
+    tap = library_roles()["tap"]
+    check_fits_between_taps(counts, sizes, tap, pitch, top)
+    area = sum(sizes[c][0] * sizes[c][1] * n for c, n in counts.items())
+    tap_w = sizes[tap][0]
+    area *= 1 + tap_w / pitch          # taps: one per pitch per row
     side = math.sqrt(area / util)
     nrows = max(2, math.ceil(side / h))
-    cw = _snap_up(max(area / util / (nrows * h), 3 * r["tap"]["tap_pitch"] / 2), site)
+    cw = _snap_up(max(area / util / (nrows * h), 3 * pitch / 2), site)
     ch = nrows * h
     mx, my = margin_sites * site, margin_tracks * tp
     core = (mx, my, mx + cw, my + ch)
@@ -113,8 +165,9 @@ def floorplan(netlist: Path, cell_lef: Path, util=0.5, margin_sites=12, margin_t
     return die, core
 
 
-def params_tcl(netlist, top, die, core, timing=False, threads=3, util=0.5):
+def params_tcl(netlist, top, die, core, timing=False, threads=3, util=0.5, tap_pitch=None):
     r = row()
+    lib = library_roles()
     b = BUILD
     dw, dh = die[2] - die[0], die[3] - die[1]
     # met4 straps every ~20 um (at least 2), met5 likewise; offsets inside the core
@@ -123,18 +176,19 @@ def params_tcl(netlist, top, die, core, timing=False, threads=3, util=0.5):
     p = {
         "tech_lef": b / "lef" / "pulse_rack_tech.tlef",
         "cell_lef": b / "views" / "lef" / "pulse_rack.lef",
-        "liberty": b / "views" / "lib" / LIBERTY,
+        "liberty": LIB_DIR / LIBERTY,
+        "set_rc": PLATFORM / "setRC.tcl",
         "netlist": Path(netlist).resolve(),
         "top": top,
         "timing": int(bool(timing)),
         "site": r["row"]["site_name"],
         "die_area": "{%.3f %.3f %.3f %.3f}" % die,
         "core_area": "{%.3f %.3f %.3f %.3f}" % core,
-        "tap_cell": TAP,
+        "tap_cell": lib["tap"],
         # OpenROAD's tapcell is a checkerboard: taps every 2 x distance within a row,
         # alternate rows shifted by distance (measured: -distance 13.8 gave one tap per
         # 27.6 um of row).  row.toml's tap_pitch is the in-row pitch, so distance = pitch/2.
-        "tap_distance": round(r["tap"]["tap_pitch"] / 2, 3),
+        "tap_distance": round((tap_pitch or tap_pitch_default()) / 2, 3),
         "rail_width": r["row"]["rail_width"],
         "m4_width": PDN["m4_width"], "m4_pitch": round(m4_pitch, 3),
         "m4_offset": round(_snap_up(m4_pitch / 2, 0.46), 3),
@@ -142,10 +196,15 @@ def params_tcl(netlist, top, die, core, timing=False, threads=3, util=0.5):
         "m5_offset": round(_snap_up(m5_pitch / 2, 0.34), 3),
         "density": round(min(0.95, max(0.6, util + 0.15)), 2),
         "padding": 0,
-        "fill_cells": "{%s}" % " ".join(FILLS),
+        "fill_cells": "{%s}" % " ".join(lib["fills"]),
+        "lef_only_cells": "{%s}" % " ".join(lib["lef_only"]),
         "sdc": BLOCKS / f"{top}.sdc",
-        "tie_lo_pin": "{pulse_rack__tie/LO}", "tie_hi_pin": "{pulse_rack__tie/HI}",
-        "cts_buf": "pulse_rack__clkbuf_4", "cts_buf_list": "{pulse_rack__clkbuf_4 pulse_rack__clkbuf_8}",
+        "keep_re": "{%s}" % KEEP_RE,
+        "diode_cell": "{%s}" % lib["diode"],
+        # CTS needs clock sinks (register clock pins); the 0.1 library has no register.
+        "cts": int(lib["sequential"] and bool(lib["clkbufs"])),
+        "cts_root_buf": lib["clkbufs"][-1] if lib["clkbufs"] else "{}",
+        "cts_buf_list": "{%s}" % " ".join(lib["clkbufs"]),
         **ROUTE,
     }
     return "".join(f"set {k} {v}\n" for k, v in p.items())
@@ -168,17 +227,17 @@ def parse_metrics(text):
     return out
 
 
-def run_flow(netlist, top, workdir, threads=3, timing=False, util=0.5):
+def run_flow(netlist, top, workdir, threads=3, timing=False, util=0.5, tap_pitch=None):
     """OpenROAD from netlist to routed, filled DEF/ODB and a flat power-aware Verilog."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     for req in (BUILD / "lef" / "pulse_rack_tech.tlef", BUILD / "views" / "lef" / "pulse_rack.lef"):
         if not req.exists():
             raise StepError(top, "openroad", f"{req} missing: run the library build first")
-    if timing and not (BUILD / "views" / "lib" / LIBERTY).exists():
-        raise StepError(top, "openroad", "timing-driven flow needs the Liberty (views/lib), not there yet")
-    die, core = floorplan(netlist, BUILD / "views" / "lef" / "pulse_rack.lef", util)
-    (workdir / "params.tcl").write_text(params_tcl(netlist, top, die, core, timing, threads, util))
+    if timing and not (LIB_DIR / LIBERTY).exists():
+        raise StepError(top, "openroad", f"timing-driven flow needs the Liberty {LIB_DIR / LIBERTY}")
+    die, core = floorplan(netlist, BUILD / "views" / "lef" / "pulse_rack.lef", util, tap_pitch=tap_pitch, top=top)
+    (workdir / "params.tcl").write_text(params_tcl(netlist, top, die, core, timing, threads, util, tap_pitch))
     shutil.copy(BLOCKS / "flow.tcl", workdir / "flow.tcl")
     p = run(["openroad", "-no_init", "-exit", "-threads", str(threads), "flow.tcl"],
             top, "openroad", cwd=workdir, timeout=900, check=False)
@@ -193,13 +252,17 @@ def run_flow(netlist, top, workdir, threads=3, timing=False, util=0.5):
     vias = re.findall(r"Total number of vias = (\d+)", p.stdout)
     m["vias"] = int(vias[-1]) if vias else None
     m["warnings"] = len(re.findall(r"^\[WARNING", p.stdout, re.M))
+    m["errors"] = len(re.findall(r"^\[ERROR", p.stdout, re.M))
     return m
 
 
 # ---- sign-off -------------------------------------------------------------------------
 
 def merge_gds(top, workdir):
-    """Routed DEF + cell GDS -> block GDS (Magic: gds read, lef read, def read, gds write)."""
+    """Routed DEF + cell GDS -> block GDS (Magic: gds read, lef read, def read, gds write).
+    Hierarchical CIF processing is off: with it, Magic adds implant shapes of its own in the
+    top cell where cells meet (measured: 579 psdm shapes, one making a psdm.1 sliver next to
+    a tap island); the cells' GDS is used as read (gds readonly)."""
     wd = Path(workdir)
     script = f"""
 gds readonly true
@@ -208,6 +271,8 @@ lef read {(BUILD / 'lef' / 'pulse_rack_tech.tlef').resolve()}
 def read {(wd / 'final.def').resolve()}
 load {top}
 select top cell
+cif *hier write disable
+cif *array write disable
 gds write {top}.gds
 puts MAGIC_DONE
 quit -noprompt
@@ -272,8 +337,10 @@ lv = pya.LayoutView()
 lv.load_layout({str(Path(gds).resolve())!r}, 0)
 lv.max_hier()
 lv.set_config("background-color", "#ffffff")
+lv.set_config("text-visible", "false")
+lv.set_config("grid-visible", "false")
 lv.zoom_fit()
-lv.save_image({str(Path(dest).resolve())!r}, 800, 800)
+lv.save_image({str(Path(dest).resolve())!r}, 480, 480)
 """)
     try:
         run(["klayout", "-zz", "-r", str(script)], top, "png", timeout=120)
@@ -282,18 +349,90 @@ lv.save_image({str(Path(dest).resolve())!r}, 800, 800)
         return False
 
 
-def run_block(design="ring_chain", threads=3, out=None, netlist=None, util=0.5):
+STA_BAD = re.compile(r"^(Warning|Error|Critical)", re.M)
+
+
+def sta(top, workdir, corner):
+    """OpenSTA on the routed netlist (final_sta.v) with the SPEF that OpenROAD extracted
+    from the routed wires, the Liberty of `corner` and the block's SDC.  Returns numbers in
+    ns: setup/hold WNS and TNS, worst max/min path arrival and the clock period."""
+    wd = Path(workdir)
+    lib = LIB_DIR / f"pulse_rack__{corner}.lib"
+    if not lib.exists():
+        raise StepError(top, f"sta {corner}", f"no Liberty {lib}")
+    script = f"""
+read_liberty {lib}
+read_verilog {(wd / 'final_sta.v').resolve()}
+link_design {top}
+read_spef {(wd / 'final.spef').resolve()}
+read_sdc {(BLOCKS / f'{top}.sdc').resolve()}
+puts "PERIOD [get_property [get_clocks *] period]"
+report_worst_slack -max -digits 4
+report_worst_slack -min -digits 4
+report_tns -max -digits 4
+report_tns -min -digits 4
+report_checks -path_delay max -format full_clock_expanded -digits 3
+report_checks -path_delay min -format full_clock_expanded -digits 3
+report_check_types -max_slew -max_capacitance -violators
+puts STA_DONE
+"""
+    f = wd / f"sta_{corner}.tcl"
+    f.write_text(script)
+    p = run(["sta", "-no_init", "-exit", str(f.name)], top, f"sta {corner}", cwd=wd, timeout=300, check=False)
+    (wd / f"sta_{corner}.log").write_text(p.stdout)
+    bad = [l for l in p.stdout.splitlines() if STA_BAD.match(l)]
+    if p.returncode != 0 or "STA_DONE" not in p.stdout or bad:
+        raise StepError(top, f"sta {corner}", f"exit {p.returncode}: {bad[:5] or p.stdout[-1500:]}")
+    def grab(pattern):
+        m = re.search(pattern, p.stdout, re.M)
+        if not m:
+            raise StepError(top, f"sta {corner}", f"no '{pattern}' in the OpenSTA output")
+        return float(m.group(1))
+    num = r"(-?[\d.]+(?:e[-+]?\d+)?)"
+    out = {"period": grab(rf"^PERIOD {num}$"),
+           "setup_wns": grab(rf"^worst slack max {num}"), "hold_wns": grab(rf"^worst slack min {num}"),
+           "setup_tns": grab(rf"^tns max {num}"), "hold_tns": grab(rf"^tns min {num}")}
+    # the worst max and min paths: arrival at the endpoint (ns from the launching edge)
+    paths = p.stdout.split("Startpoint: ")[1:]
+    if len(paths) < 2:
+        raise StepError(top, f"sta {corner}", "no max/min path in the OpenSTA report")
+    for kind, text in zip(("max", "min"), paths[:2]):
+        arr = re.search(r"^\s*(-?[\d.]+)\s+data arrival time", text, re.M)
+        end = re.search(r"^Endpoint: (\S+)", text, re.M)
+        out[f"{kind}_arrival"] = float(arr.group(1))
+        out[f"{kind}_endpoint"] = end.group(1)
+    out["time"] = round(p.elapsed, 2)
+    return out
+
+
+def final_cells(workdir):
+    """{master: count} of the final power-aware netlist that LVS uses."""
+    return yosys.instances((Path(workdir) / "final.v").read_text())
+
+
+def run_block(design=DEFAULT_DESIGN, threads=3, out=None, netlist=None, util=0.5, tap_pitch=None):
     """The whole flow and sign-off of one block; returns the results dict."""
     out = Path(out or BUILD / "block" / design)
     if out.exists():
         shutil.rmtree(out)
     out.mkdir(parents=True)
+    rtl = is_rtl(design)
+    res = {"design": design, "util_target": util, "time": {}, "rtl": rtl, "liberty_dir": str(LIB_DIR),
+           "tap_pitch": tap_pitch or tap_pitch_default()}
+    t = time.time()
+    if rtl and not netlist:
+        print(f"[{design}] yosys", flush=True)
+        netlist, res["synth_cells"] = yosys.synthesize(design, out=out / "synth",
+                                                       liberty=LIB_DIR / LIBERTY)
+        res["time"]["yosys"] = time.time() - t
     netlist = Path(netlist or BLOCKS / f"{design}.v")
-    res = {"design": design, "util_target": util, "time": {}}
     t = time.time()
-    res["flow"] = run_flow(netlist, design, out, threads, util=util)
+    print(f"[{design}] openroad", flush=True)
+    res["flow"] = run_flow(netlist, design, out, threads, timing=rtl, util=util, tap_pitch=tap_pitch)
     res["time"]["openroad"] = time.time() - t
+    res["final_cells"] = final_cells(out)
     t = time.time()
+    print(f"[{design}] merge, Magic DRC + extraction, KLayout DRC, LVS", flush=True)
     gds = merge_gds(design, out)
     res["time"]["merge"] = time.time() - t
     t = time.time()
@@ -305,6 +444,11 @@ def run_block(design="ring_chain", threads=3, out=None, netlist=None, util=0.5):
     t = time.time()
     res["lvs_ok"], res["lvs"] = lvs(ext, design, out)
     res["time"]["lvs"] = time.time() - t
+    if rtl:
+        t = time.time()
+        print(f"[{design}] OpenSTA {', '.join(STA_CORNERS)}", flush=True)
+        res["sta"] = {c: sta(design, out, c) for c in STA_CORNERS}
+        res["time"]["sta"] = time.time() - t
     res["png"] = png(gds, design, out / f"{design}.png")
     res["time"] = {k: round(v, 2) for k, v in res["time"].items()}
     res["time"]["total"] = round(sum(res["time"].values()), 2)
@@ -316,52 +460,116 @@ def run_block(design="ring_chain", threads=3, out=None, netlist=None, util=0.5):
 def report(res):
     f = res["flow"]
     t = res["time"]
-    lines = [f"# Block `{res['design']}`: place and route and sign-off",
+    lib = library_roles()
+    d = res["design"]
+    lines = [f"# Block `{d}`: synthesis, place and route, sign-off",
              "",
-             "Generated by `python -m pulse_rack.openroad` (plain OpenROAD flow `blocks/flow.tcl`,",
-             "Magic merge and DRC, kit KLayout deck, Magic extraction + netgen LVS). No Liberty yet:",
-             "structural netlist, no timing-driven steps, no CTS/resizing/tie insertion.",
+             "Generated by `python -m pulse_rack.openroad --design " + d + "`: "
+             + ("Yosys (`pulse_rack/yosys.py`, our tt Liberty, abc, hilomap tie cells), "
+                if res["rtl"] else "structural netlist (no Liberty steps), ")
+             + "plain OpenROAD flow `blocks/flow.tcl`, Magic merge and DRC drc(full), the kit's KLayout "
+             "deck (feol, beol, offgrid), Magic extraction + netgen LVS against OpenROAD's power-aware "
+             "netlist" + (", OpenSTA at tt and ss." if res["rtl"] else "."),
+             "",
+             DESIGN_NOTES.get(d, ""),
              "",
              "## Result",
              "",
              "| fact | value |", "|---|---|",
              f"| die | {f['die_w']:.2f} x {f['die_h']:.2f} um ({f['die_w'] * f['die_h']:.0f} um^2) |",
              f"| core | {f['core_w']:.2f} x {f['core_h']:.2f} um, {round(f['core_h'] / row()['row']['height'])} rows |",
-             f"| cell area (no fillers) | {f['cell_area']:.1f} um^2 |",
-             f"| utilization (no fillers) | {100 * f['util']:.1f} % |",
+             f"| Liberty | `{Path(res['liberty_dir']).relative_to(ROOT) if Path(res['liberty_dir']).is_relative_to(ROOT) else res['liberty_dir']}` |",
+             f"| in-row tap pitch | {res['tap_pitch']} um"
+             + (" (tech/row.toml)" if res['tap_pitch'] == tap_pitch_default() else " (OVERRIDE, not tech/row.toml)") + " |",
+             f"| cell area (no fill/decap) | {f['cell_area']:.1f} um^2 |",
+             f"| utilization (no fill/decap) | {100 * f['util']:.1f} % |",
+             f"| instances (all, final netlist) | {sum(res['final_cells'].values())} |",
              f"| signal wire length | {f['wirelength']:.0f} um |",
              f"| detailed-route violations | {f['drt_violations']} |",
-             f"| antenna violations | {f['antenna_violations']} |",
+             f"| antenna violations (check_antennas) | {f['antenna_violations']} |",
              f"| Magic DRC drc(full), whole block | {res['magic_drc']} |",
              f"| KLayout sky130A_mr.drc (feol, beol, offgrid) | {res['klayout_drc']} |",
-             f"| LVS (netgen) | {'match' if res['lvs_ok'] else 'FAIL'}: {res['lvs']} |",
-             "",
-             "## Cells", "", "| cell | count |", "|---|---|"]
-    lines += [f"| {k[6:]} | {v} |" for k, v in sorted(f.items()) if k.startswith("count_")]
+             f"| LVS (netgen) | {'match' if res['lvs_ok'] else 'FAIL'}: {res['lvs']} |"]
+    if "repair_design_added" in f:
+        lines.append(f"| buffers added by repair_design (fanout/slew/cap) | {f['repair_design_added']} |")
+    if "antenna_diodes_inserted" in f:
+        lines.append(f"| diodes inserted by repair_antennas | {f['antenna_diodes_inserted']} |")
+    if "cts_run" in f:
+        lines.append("| CTS | " + ("clock_tree_synthesis with the library's clkbuf cells" if f["cts_run"] else
+                     "not run: no clock sinks (the library has no register yet); the clock tree "
+                     "is written in the RTL with clkbuf_16/8/4 and clkinv_4 and kept dont_touch") + " |")
+    if "dont_touch" in f:
+        lines.append(f"| explicit RTL cells kept dont_touch | {f['dont_touch']} |")
+    if res.get("sta"):
+        per = res["sta"][STA_CORNERS[0]]["period"]
+        lines += ["", "## Timing (OpenSTA)", "",
+                  f"Routed netlist; SPEF written by OpenROAD `estimate_parasitics -global_routing` "
+                  "(global routes, per-layer RC from the tech LEF, `platform/pulse_rack/setRC.tcl`; "
+                  "OpenRCX `extract_parasitics` needs an extraction-rules file the library does not have), "
+                  f"SDC `blocks/{d}.sdc`: clock `clk` {per:.3f} ns, inputs and outputs "
+                  "constrained against it. The block is combinational (no register in 0.1), so setup/hold "
+                  "are the in-to-out paths under those IO delays; arrival times count from the rising clock "
+                  "edge at 0 (a path through the gated clock tree starts at the falling edge, half a period).", "",
+                  "| corner | setup WNS ns | setup TNS ns | hold WNS ns | hold TNS ns | worst setup path: arrival ns, endpoint | worst hold path: arrival ns, endpoint |",
+                  "|---|---|---|---|---|---|---|"]
+        for c, v in res["sta"].items():
+            lines.append(f"| {c} | {v['setup_wns']:.3f} | {v['setup_tns']:.3f} | {v['hold_wns']:.3f} | "
+                         f"{v['hold_tns']:.3f} | {v['max_arrival']:.3f} at {v['max_endpoint']} | "
+                         f"{v['min_arrival']:.3f} at {v['min_endpoint']} |")
+    lines += ["", "## Cells (final netlist)", "",
+              "Every cell of `cells/` must appear; missing ones are listed.", "",
+              "| cell | count |", "|---|---|"]
+    lines += [f"| {k} | {v} |" for k, v in sorted(res["final_cells"].items())]
+    missing = sorted(s["name"] for s in cells.all_cells() if s["name"] not in res["final_cells"])
+    lines += ["", f"Library cells missing from the block: {', '.join(missing) if missing else 'none'}."]
+    lines += ["", f"Fill cells used by filler_placement: {', '.join(lib['fills'])}; diode cell for antenna "
+              f"repair: {lib['diode'] or 'none'}; tap: {lib['tap']}."]
     lines += ["", "## Run times (s)", "", "| step | s |", "|---|---|"]
     lines += [f"| openroad: {k[5:]} | {v:.2f} |" for k, v in f.items() if k.startswith("time_") and k != "time_openroad"]
-    lines += [f"| {k} | {v:.2f} |" for k, v in t.items()]
+    lines += [f"| {k} | {v:.2f} |" for k, v in t.items() if k != "total"]
+    lines.append(f"| total | {t['total']:.2f} |")
+    if res.get("orfs"):
+        o = res["orfs"]
+        lines += ["", "## ORFS", "", f"OpenROAD-flow-scripts with `PLATFORM_DIR=platform/pulse_rack` and "
+                  f"`blocks/{d}.orfs.mk`, `make {o['target']}` (2 threads): "
+                  f"{'reached' if o['ok'] else 'FAILED'} in {o['time']:.0f} s, "
+                  f"detailed-route violations {o.get('drt_violations', 'n/a')}."]
     if res["magic_why"] or res["klayout_why"]:
         lines += ["", "## DRC details", ""]
         lines += [f"- magic: {n} x {w}" for w, n in res["magic_why"].items()]
         lines += [f"- klayout: {n} x {w}" for w, n in res["klayout_why"].items()]
     if res.get("png"):
-        lines += ["", f"Picture: `$PULSE_RACK_BUILD/block/{res['design']}/{res['design']}.png`."]
+        lines += ["", "![routed block](block.png)", "",
+                  f"`reports/block.png`: the routed, filled block (KLayout `-zz`), from "
+                  f"`$PULSE_RACK_BUILD/block/{d}/{d}.png`."]
     return "\n".join(lines) + "\n"
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("--design", default="ring_chain")
+    ap.add_argument("--design", default=DEFAULT_DESIGN)
     ap.add_argument("-j", type=int, default=3)
-    ap.add_argument("--publish", action="store_true", help="copy the report to reports/block.md")
+    ap.add_argument("--tap-pitch", type=float, help="in-row tap pitch, um (default: tech/row.toml)")
+    ap.add_argument("--no-orfs", action="store_true", help="skip the ORFS run (platform/pulse_rack)")
+    ap.add_argument("--liberty-dir", help="Liberty folder (default: the committed views/lib)")
+    ap.add_argument("--publish", action="store_true", help="write reports/block.md and reports/block.png")
     ap.add_argument("--write-netlist", action="store_true", help="regenerate blocks/ring_chain.v")
     a = ap.parse_args(argv)
     if a.write_netlist:
         write_atomic(BLOCKS / "ring_chain.v", ring_chain_verilog())
         return 0
+    threads = max(1, min(a.j, (os.cpu_count() or 2) - 1))
+    if a.liberty_dir:
+        global LIB_DIR
+        LIB_DIR = Path(a.liberty_dir).resolve()
     try:
-        res = run_block(a.design, a.j)
+        res = run_block(a.design, threads, tap_pitch=a.tap_pitch)
+        if is_rtl(a.design) and not a.no_orfs:
+            from . import orfs
+            print(f"[{a.design}] ORFS make route (platform/pulse_rack)", flush=True)
+            res["orfs"] = orfs.run_orfs(a.design, "route", min(2, threads), a.tap_pitch, LIB_DIR)
+            res["time"]["orfs"] = res["orfs"]["time"]
+            res["time"]["total"] = round(res["time"]["total"] + res["orfs"]["time"], 2)
     except StepError as e:
         print(f"ERROR {e}", file=sys.stderr)
         return 1
@@ -369,6 +577,9 @@ def main(argv=None):
     print(text)
     if a.publish:
         write_atomic(ROOT / "reports" / "block.md", text)
+        pic = BUILD / "block" / a.design / f"{a.design}.png"
+        if res.get("png"):
+            (ROOT / "reports" / "block.png").write_bytes(pic.read_bytes())
     ok = (res["flow"]["drt_violations"] == 0 and res["flow"]["antenna_violations"] == 0
           and res["magic_drc"] == 0 and res["klayout_drc"] == 0 and res["lvs_ok"])
     return 0 if ok else 1

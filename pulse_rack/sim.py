@@ -21,7 +21,9 @@ LEAK_BOUND = 1e-9
 
 def _header(corner, netlist):
     proc, temp, vdd = ngspice.CORNERS[corner]
-    return vdd, [f"* {corner}", f".include {ngspice.model_file(corner)}", f".include {Path(netlist).resolve()}",
+    extra = ngspice.extra_models(Path(netlist).read_text(), corner)
+    models = [f".include {ngspice.model_file(corner)}"] + ([f".include {extra}"] if extra else [])
+    return vdd, [f"* {corner}", *models, f".include {Path(netlist).resolve()}",
                  f".temp {temp}", ".option gmin=1e-15", f"VPWR VPWR 0 {vdd}", "VGND VGND 0 0",
                  f"VPB VPB 0 {vdd}", "VNB VNB 0 0"]
 

@@ -53,10 +53,10 @@ def _id(x):
 
 
 # ------------------------------------------------------------------ 1. spacing cut
-# poly on the two picked logic cells (li1 instead when a dense cell has no room for a clean
-# poly cut) and on inv_1 (room for one), li1 on the tap and a fill cell
-SPACING = [(s, "poly") for s in TWO] + [(s, "poly") for s in COMB if s["short"] == "inv_1" and s not in TWO] + \
-          [(TAP, "li1")] + ([(FILL, "li1")] if FILL else [])
+# poly where the cell has room for a clean cut (li1 otherwise: the dense stacked cells,
+# nand2_1/inv_1, have no poly spot that breaks only poly.2), li1 on the tap and a fill cell
+SPACING_CELLS = ("buf_1", "clkinv_4", "tiehi", "nor2_1")
+SPACING = [(BY[c], "poly") for c in SPACING_CELLS if c in BY] + [(TAP, "li1")] + ([(FILL, "li1")] if FILL else [])
 
 
 @pytest.mark.parametrize("spec,layer", SPACING, ids=[f"{s['short']}-{l}" for s, l in SPACING])
@@ -82,14 +82,12 @@ def test_spacing_cut_fails_both_decks(results, spec, layer):
 
 
 # ------------------------------------------------------------------ 2. only contact of a node removed
-CONTACT = [(s, "polycont") for s in TWO] + [(TAP, "nsubdiffcont")]
-TAP_GAP = ("known gap: LVS of tap/fill cells compares ports only (no devices), so a tap with its "
-           "n-well contact removed still passes; nothing else (DRC, sim) sees it either")
+CONTACT = [(s, "polycont") for s in TWO] + [(TAP, "nsubdiffcont"), (TAP, "psubdiffcont")]
+# the tap has no devices: its LVS checks ports and that extraction ties each well to its
+# rail (netgen.well_ties), so a missing well contact shows as a missing tie
 
 
-@pytest.mark.parametrize("spec,layer", [pytest.param(s, l, marks=[pytest.mark.xfail(strict=True, reason=TAP_GAP)]
-                                                     if s["kind"] == "tap" else []) for s, l in CONTACT],
-                         ids=[f"{s['short']}-{l}" for s, l in CONTACT])
+@pytest.mark.parametrize("spec,layer", CONTACT, ids=[f"{s['short']}-{l}" for s, l in CONTACT])
 def test_contact_removed_fails_lvs(results, spec, layer):
     ok, summary = faults.lvs_layout_edit(spec, layer, tag=f"no_{layer}")
     orig = results["cells"][spec["short"]]["steps"]["lvs"]["ok"]

@@ -11,46 +11,332 @@ C {devices/iopin.sym} -400 -280 0 0 {name=p4 lab=VGND}
 C {devices/iopin.sym} -400 -240 0 0 {name=p5 lab=VPB}
 C {devices/iopin.sym} -400 -200 0 0 {name=p6 lab=VNB}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1
-L=0.3
-W=0.42
+L=0.15
+W=0.52
 nf=1
-mult=4
+mult=1
 ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=AN}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=A}
-C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=VGND}
+C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=NS10}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=VNB}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 200 0 0 0 {name=M2
-L=0.15
-W=0.79
-nf=1
-mult=4
-ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0
-model=pfet_01v8_hvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 220 30 0 1 {name=l5 lab=AN}
-C {devices/lab_pin.sym} 180 0 0 0 {name=l6 lab=A}
-C {devices/lab_pin.sym} 220 -30 0 1 {name=l7 lab=VPWR}
-C {devices/lab_pin.sym} 220 0 0 1 {name=l8 lab=VPB}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M3
+C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M2
 L=0.15
 W=0.52
 nf=1
-mult=16
+mult=1
 ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 -30 0 1 {name=l9 lab=X}
-C {devices/lab_pin.sym} 380 0 0 0 {name=l10 lab=AN}
-C {devices/lab_pin.sym} 420 30 0 1 {name=l11 lab=VGND}
-C {devices/lab_pin.sym} 420 0 0 1 {name=l12 lab=VNB}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 600 0 0 0 {name=M4
+C {devices/lab_pin.sym} 220 -30 0 1 {name=l5 lab=NS10}
+C {devices/lab_pin.sym} 180 0 0 0 {name=l6 lab=A}
+C {devices/lab_pin.sym} 220 30 0 1 {name=l7 lab=VGND}
+C {devices/lab_pin.sym} 220 0 0 1 {name=l8 lab=VNB}
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M3
 L=0.15
+W=0.52
+nf=1
+mult=1
+ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 -30 0 1 {name=l9 lab=AN}
+C {devices/lab_pin.sym} 380 0 0 0 {name=l10 lab=A}
+C {devices/lab_pin.sym} 420 30 0 1 {name=l11 lab=NS11}
+C {devices/lab_pin.sym} 420 0 0 1 {name=l12 lab=VNB}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M4
+L=0.15
+W=0.52
+nf=1
+mult=1
+ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 -30 0 1 {name=l13 lab=NS11}
+C {devices/lab_pin.sym} 580 0 0 0 {name=l14 lab=A}
+C {devices/lab_pin.sym} 620 30 0 1 {name=l15 lab=VGND}
+C {devices/lab_pin.sym} 620 0 0 1 {name=l16 lab=VNB}
+C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M5
+L=0.15
+W=0.52
+nf=1
+mult=1
+ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 -30 0 1 {name=l17 lab=AN}
+C {devices/lab_pin.sym} 780 0 0 0 {name=l18 lab=A}
+C {devices/lab_pin.sym} 820 30 0 1 {name=l19 lab=NS12}
+C {devices/lab_pin.sym} 820 0 0 1 {name=l20 lab=VNB}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=M6
+L=0.15
+W=0.52
+nf=1
+mult=1
+ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1020 -30 0 1 {name=l21 lab=NS12}
+C {devices/lab_pin.sym} 980 0 0 0 {name=l22 lab=A}
+C {devices/lab_pin.sym} 1020 30 0 1 {name=l23 lab=VGND}
+C {devices/lab_pin.sym} 1020 0 0 1 {name=l24 lab=VNB}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M7
+L=0.15
+W=0.52
+nf=1
+mult=1
+ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 -30 0 1 {name=l25 lab=AN}
+C {devices/lab_pin.sym} 1180 0 0 0 {name=l26 lab=A}
+C {devices/lab_pin.sym} 1220 30 0 1 {name=l27 lab=NS13}
+C {devices/lab_pin.sym} 1220 0 0 1 {name=l28 lab=VNB}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=M8
+L=0.15
+W=0.52
+nf=1
+mult=1
+ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1420 -30 0 1 {name=l29 lab=NS13}
+C {devices/lab_pin.sym} 1380 0 0 0 {name=l30 lab=A}
+C {devices/lab_pin.sym} 1420 30 0 1 {name=l31 lab=VGND}
+C {devices/lab_pin.sym} 1420 0 0 1 {name=l32 lab=VNB}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1600 0 0 0 {name=M9
+L=0.25
+W=0.79
+nf=1
+mult=8
+ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1620 -30 0 1 {name=l33 lab=VPWR}
+C {devices/lab_pin.sym} 1580 0 0 0 {name=l34 lab=A}
+C {devices/lab_pin.sym} 1620 30 0 1 {name=l35 lab=AN}
+C {devices/lab_pin.sym} 1620 0 0 1 {name=l36 lab=VPB}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=M10
+L=0.15
+W=0.52
+nf=1
+mult=1
+ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1820 -30 0 1 {name=l37 lab=X}
+C {devices/lab_pin.sym} 1780 0 0 0 {name=l38 lab=AN}
+C {devices/lab_pin.sym} 1820 30 0 1 {name=l39 lab=NS20}
+C {devices/lab_pin.sym} 1820 0 0 1 {name=l40 lab=VNB}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=M11
+L=0.15
+W=0.52
+nf=1
+mult=1
+ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2020 -30 0 1 {name=l41 lab=NS20}
+C {devices/lab_pin.sym} 1980 0 0 0 {name=l42 lab=AN}
+C {devices/lab_pin.sym} 2020 30 0 1 {name=l43 lab=VGND}
+C {devices/lab_pin.sym} 2020 0 0 1 {name=l44 lab=VNB}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 0 0 0 {name=M12
+L=0.15
+W=0.52
+nf=1
+mult=1
+ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2220 -30 0 1 {name=l45 lab=X}
+C {devices/lab_pin.sym} 2180 0 0 0 {name=l46 lab=AN}
+C {devices/lab_pin.sym} 2220 30 0 1 {name=l47 lab=NS21}
+C {devices/lab_pin.sym} 2220 0 0 1 {name=l48 lab=VNB}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 0 0 0 {name=M13
+L=0.15
+W=0.52
+nf=1
+mult=1
+ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2420 -30 0 1 {name=l49 lab=NS21}
+C {devices/lab_pin.sym} 2380 0 0 0 {name=l50 lab=AN}
+C {devices/lab_pin.sym} 2420 30 0 1 {name=l51 lab=VGND}
+C {devices/lab_pin.sym} 2420 0 0 1 {name=l52 lab=VNB}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 0 0 0 {name=M14
+L=0.15
+W=0.52
+nf=1
+mult=1
+ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2620 -30 0 1 {name=l53 lab=X}
+C {devices/lab_pin.sym} 2580 0 0 0 {name=l54 lab=AN}
+C {devices/lab_pin.sym} 2620 30 0 1 {name=l55 lab=NS22}
+C {devices/lab_pin.sym} 2620 0 0 1 {name=l56 lab=VNB}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 0 0 0 {name=M15
+L=0.15
+W=0.52
+nf=1
+mult=1
+ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2820 -30 0 1 {name=l57 lab=NS22}
+C {devices/lab_pin.sym} 2780 0 0 0 {name=l58 lab=AN}
+C {devices/lab_pin.sym} 2820 30 0 1 {name=l59 lab=VGND}
+C {devices/lab_pin.sym} 2820 0 0 1 {name=l60 lab=VNB}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 0 0 0 {name=M16
+L=0.15
+W=0.52
+nf=1
+mult=1
+ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3020 -30 0 1 {name=l61 lab=X}
+C {devices/lab_pin.sym} 2980 0 0 0 {name=l62 lab=AN}
+C {devices/lab_pin.sym} 3020 30 0 1 {name=l63 lab=NS23}
+C {devices/lab_pin.sym} 3020 0 0 1 {name=l64 lab=VNB}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 0 0 0 {name=M17
+L=0.15
+W=0.52
+nf=1
+mult=1
+ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3220 -30 0 1 {name=l65 lab=NS23}
+C {devices/lab_pin.sym} 3180 0 0 0 {name=l66 lab=AN}
+C {devices/lab_pin.sym} 3220 30 0 1 {name=l67 lab=VGND}
+C {devices/lab_pin.sym} 3220 0 0 1 {name=l68 lab=VNB}
+C {sky130_fd_pr/nfet_01v8.sym} 3400 0 0 0 {name=M18
+L=0.15
+W=0.52
+nf=1
+mult=1
+ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3420 -30 0 1 {name=l69 lab=X}
+C {devices/lab_pin.sym} 3380 0 0 0 {name=l70 lab=AN}
+C {devices/lab_pin.sym} 3420 30 0 1 {name=l71 lab=NS24}
+C {devices/lab_pin.sym} 3420 0 0 1 {name=l72 lab=VNB}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 0 0 0 {name=M19
+L=0.15
+W=0.52
+nf=1
+mult=1
+ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3620 -30 0 1 {name=l73 lab=NS24}
+C {devices/lab_pin.sym} 3580 0 0 0 {name=l74 lab=AN}
+C {devices/lab_pin.sym} 3620 30 0 1 {name=l75 lab=VGND}
+C {devices/lab_pin.sym} 3620 0 0 1 {name=l76 lab=VNB}
+C {sky130_fd_pr/nfet_01v8.sym} 3800 0 0 0 {name=M20
+L=0.15
+W=0.52
+nf=1
+mult=1
+ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3820 -30 0 1 {name=l77 lab=X}
+C {devices/lab_pin.sym} 3780 0 0 0 {name=l78 lab=AN}
+C {devices/lab_pin.sym} 3820 30 0 1 {name=l79 lab=NS25}
+C {devices/lab_pin.sym} 3820 0 0 1 {name=l80 lab=VNB}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 0 0 0 {name=M21
+L=0.15
+W=0.52
+nf=1
+mult=1
+ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4020 -30 0 1 {name=l81 lab=NS25}
+C {devices/lab_pin.sym} 3980 0 0 0 {name=l82 lab=AN}
+C {devices/lab_pin.sym} 4020 30 0 1 {name=l83 lab=VGND}
+C {devices/lab_pin.sym} 4020 0 0 1 {name=l84 lab=VNB}
+C {sky130_fd_pr/nfet_01v8.sym} 4200 0 0 0 {name=M22
+L=0.15
+W=0.52
+nf=1
+mult=1
+ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4220 -30 0 1 {name=l85 lab=X}
+C {devices/lab_pin.sym} 4180 0 0 0 {name=l86 lab=AN}
+C {devices/lab_pin.sym} 4220 30 0 1 {name=l87 lab=NS26}
+C {devices/lab_pin.sym} 4220 0 0 1 {name=l88 lab=VNB}
+C {sky130_fd_pr/nfet_01v8.sym} 4400 0 0 0 {name=M23
+L=0.15
+W=0.52
+nf=1
+mult=1
+ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4420 -30 0 1 {name=l89 lab=NS26}
+C {devices/lab_pin.sym} 4380 0 0 0 {name=l90 lab=AN}
+C {devices/lab_pin.sym} 4420 30 0 1 {name=l91 lab=VGND}
+C {devices/lab_pin.sym} 4420 0 0 1 {name=l92 lab=VNB}
+C {sky130_fd_pr/nfet_01v8.sym} 4600 0 0 0 {name=M24
+L=0.15
+W=0.52
+nf=1
+mult=1
+ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4620 -30 0 1 {name=l93 lab=X}
+C {devices/lab_pin.sym} 4580 0 0 0 {name=l94 lab=AN}
+C {devices/lab_pin.sym} 4620 30 0 1 {name=l95 lab=NS27}
+C {devices/lab_pin.sym} 4620 0 0 1 {name=l96 lab=VNB}
+C {sky130_fd_pr/nfet_01v8.sym} 4800 0 0 0 {name=M25
+L=0.15
+W=0.52
+nf=1
+mult=1
+ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4820 -30 0 1 {name=l97 lab=NS27}
+C {devices/lab_pin.sym} 4780 0 0 0 {name=l98 lab=AN}
+C {devices/lab_pin.sym} 4820 30 0 1 {name=l99 lab=VGND}
+C {devices/lab_pin.sym} 4820 0 0 1 {name=l100 lab=VNB}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 5000 0 0 0 {name=M26
+L=0.25
 W=0.79
 nf=1
 mult=16
@@ -58,7 +344,7 @@ ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 30 0 1 {name=l13 lab=X}
-C {devices/lab_pin.sym} 580 0 0 0 {name=l14 lab=AN}
-C {devices/lab_pin.sym} 620 -30 0 1 {name=l15 lab=VPWR}
-C {devices/lab_pin.sym} 620 0 0 1 {name=l16 lab=VPB}
+C {devices/lab_pin.sym} 5020 -30 0 1 {name=l101 lab=VPWR}
+C {devices/lab_pin.sym} 4980 0 0 0 {name=l102 lab=AN}
+C {devices/lab_pin.sym} 5020 30 0 1 {name=l103 lab=X}
+C {devices/lab_pin.sym} 5020 0 0 1 {name=l104 lab=VPB}

@@ -38,7 +38,7 @@ C {devices/lab_pin.sym} 180 0 0 0 {name=l6 lab=B}
 C {devices/lab_pin.sym} 220 30 0 1 {name=l7 lab=VGND}
 C {devices/lab_pin.sym} 220 0 0 1 {name=l8 lab=VNB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 0 0 0 {name=M3
-L=0.15
+L=0.25
 W=0.79
 nf=1
 mult=1
@@ -46,12 +46,12 @@ ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 30 0 1 {name=l9 lab=Y}
+C {devices/lab_pin.sym} 420 -30 0 1 {name=l9 lab=VPWR}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l10 lab=A}
-C {devices/lab_pin.sym} 420 -30 0 1 {name=l11 lab=VPWR}
+C {devices/lab_pin.sym} 420 30 0 1 {name=l11 lab=Y}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l12 lab=VPB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 600 0 0 0 {name=M4
-L=0.15
+L=0.25
 W=0.79
 nf=1
 mult=1
@@ -59,7 +59,7 @@ ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 30 0 1 {name=l13 lab=Y}
+C {devices/lab_pin.sym} 620 -30 0 1 {name=l13 lab=VPWR}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l14 lab=B}
-C {devices/lab_pin.sym} 620 -30 0 1 {name=l15 lab=VPWR}
+C {devices/lab_pin.sym} 620 30 0 1 {name=l15 lab=Y}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l16 lab=VPB}

@@ -12,7 +12,7 @@ C {devices/iopin.sym} -400 -240 0 0 {name=p5 lab=VGND}
 C {devices/iopin.sym} -400 -200 0 0 {name=p6 lab=VPB}
 C {devices/iopin.sym} -400 -160 0 0 {name=p7 lab=VNB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 0 0 0 {name=M1
-L=0.15
+L=0.25
 W=0.79
 nf=1
 mult=1
@@ -20,12 +20,12 @@ ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 30 0 1 {name=l1 lab=Y}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=A}
-C {devices/lab_pin.sym} 20 -30 0 1 {name=l3 lab=MID}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=MID}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=B}
+C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=Y}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=VPB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 200 0 0 0 {name=M2
-L=0.15
+L=0.25
 W=0.79
 nf=1
 mult=1
@@ -33,9 +33,9 @@ ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 30 0 1 {name=l5 lab=MID}
-C {devices/lab_pin.sym} 180 0 0 0 {name=l6 lab=B}
-C {devices/lab_pin.sym} 220 -30 0 1 {name=l7 lab=VPWR}
+C {devices/lab_pin.sym} 220 -30 0 1 {name=l5 lab=VPWR}
+C {devices/lab_pin.sym} 180 0 0 0 {name=l6 lab=A}
+C {devices/lab_pin.sym} 220 30 0 1 {name=l7 lab=MID}
 C {devices/lab_pin.sym} 220 0 0 1 {name=l8 lab=VPB}
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M3
 L=0.15

@@ -127,6 +127,28 @@ module pulse_rack__clkinv_4 (
     assign Y = ~A;
 endmodule
 
+module pulse_rack__decap_4 (
+`ifdef USE_POWER_PINS
+    inout  VPWR,
+    inout  VGND,
+    inout  VPB,
+    inout  VNB
+`endif
+);
+endmodule
+
+module pulse_rack__diode (
+    input  DIODE
+`ifdef USE_POWER_PINS
+    ,
+    inout  VPWR,
+    inout  VGND,
+    inout  VPB,
+    inout  VNB
+`endif
+);
+endmodule
+
 module pulse_rack__fill_1 (
 `ifdef USE_POWER_PINS
     inout  VPWR,
@@ -253,4 +275,30 @@ module pulse_rack__tap (
     inout  VGND
 `endif
 );
+endmodule
+
+module pulse_rack__tiehi (
+    output HI
+`ifdef USE_POWER_PINS
+    ,
+    inout  VPWR,
+    inout  VGND,
+    inout  VPB,
+    inout  VNB
+`endif
+);
+    assign HI = 1;
+endmodule
+
+module pulse_rack__tielo (
+    output LO
+`ifdef USE_POWER_PINS
+    ,
+    inout  VPWR,
+    inout  VGND,
+    inout  VPB,
+    inout  VNB
+`endif
+);
+    assign LO = 0;
 endmodule

@@ -26,9 +26,50 @@ make test    # set-up, rebuild everything into build/ and run the tests (pytest)
 | extracted simulation | ngspice 45, kit *combined* models trimmed per corner into `build/models/`, gmin 1e-15; tt 25C 1.8 V and ss 100C 1.6 V; output vs the Verilog model run in Icarus | `build/cells/<cell>/sim/` |
 | library GDS | klayout (Python) | `build/gds/pulse_rack.gds` |
 | views | | `views/lef/pulse_rack.lef`, `views/lef/pulse_rack_site.lef` (our SITE), `views/verilog/pulse_rack.v`, `views/spice/pulse_rack.spice`; the build-time tech LEF (kit sky130hd tech LEF with our SITE) is `build/lef/pulse_rack_tech.tlef` |
-| reports | | `reports/summary.md` |
+| Liberty | pulse_rack.charlib / liberty (ngspice on the extracted netlists) | `views/lib/pulse_rack__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95,tt_100C_1v80}.lib` |
+| datasheets | pulse_rack.datasheet | `reports/datasheets/` |
+| kit XOR | pulse_rack.xor (klayout.db) | `reports/xor.md` |
+| reports | | `reports/summary.md`, `reports/liberty_vs_hd.md`, `reports/faults.md` (by the tests) |
+| block (`blocks/pulse_block.v`) | Yosys (`pulse_rack/yosys.py`, tt Liberty, tie cells), OpenROAD (`blocks/flow.tcl`), Magic + KLayout DRC, netgen LVS, OpenSTA tt/ss; ORFS with `platform/pulse_rack` (`PLATFORM_DIR`) | `build/block/pulse_block/`, `build/orfs/`; `reports/block.md`, `reports/block.png` |
 
 Nothing in `build/` is committed. Tests compare the committed views with the regenerated ones.
+
+## Cells (release 0.1, 23 cells)
+
+| family | cells | notes |
+|---|---|---|
+| inverters | inv_1, inv_2, inv_4, inv_8, inv_16, clkinv_4 | stacked units: 2-nfet stack + 2 parallel hvt pfets (L 0.25) |
+| buffers | buf_1, buf_2, buf_4, buf_8, buf_16 | two stages, hvt pull-ups L 0.25 |
+| clock buffers | clkbuf_4, clkbuf_8, clkbuf_16 | stacked units in both stages, rise/fall balanced (within 3 % at 5 fF) |
+| gates | nand2_1, nor2_1 | one finger per input |
+| ties | tiehi, tielo | one cross-coupled nfet/hvt pfet pair, no gate on a rail; LEF CLASS CORE TIEHIGH / TIELOW, Liberty dont_touch |
+| physical | tap, fill_1, fill_2, decap_4, diode | tap: CORE WELLTAP (wells tied, checked by LVS); decap_4: long-L nfet/pfet; diode: diode_pw2nd_05v5, CORE ANTENNACELL |
+
+The low-leakage choice is measured, not assumed: `reports/leakage_study.md`
+(`scripts/leakage_study.py`) sweeps Ln, Lp, stacking and width against the kit's hd inv_1 on
+the same bench.  Found here: a longer nfet L does *not* cut nfet leakage in these models
+(0.25 leaks ~3.5x more than 0.15; reverse short-channel effect), a 2-nfet stack does; the hvt
+pfet is best at L 0.25 (7x less than 0.15).  No point meets the leakage goal (1/5 of hd) and
+the delay goal (1.15x) together; the library takes the leakage goal and pays about 2x hd FO4
+delay.  Per-cell datasheets with leakage at every input state (tt 25C, tt 100C, ss 100C),
+delay, area and the hd cell measured on the same bench: `reports/datasheets/` (its
+README lists every cell that misses a goal and why).
+
+## Checks worth knowing
+
+- LVS of device-less cells (tap, fills) compares ports and the well ties that Magic's
+  extraction reports: a schematic without body pins (the tap) requires VPB=VPWR and
+  VNB=VGND in the layout, one with body pins (fills) forbids them.  A tap with a well
+  contact removed fails LVS (planted fault).
+- Magic 8.3 here very rarely dies on SIGSEGV in a loaded parallel build (about one run in
+  a few hundred, never on a rerun of the same script); `pulse_rack/magic.py` reruns a
+  Magic process killed by a signal (at most twice) and prints a WARNING.  A Magic run that
+  exits normally is never retried.
+- Diodes: Magic writes diode area/perimeter scaled by 1e12/1e6 (the kit convention, kept for
+  LVS); ngspice with the models' `scale=1u` needs them in um^2/um (measured: 0.67 mA vs 3.4 fA
+  of reverse current), so the simulation netlist is rescaled (`magic.diode_units_for_ngspice`).
+- Liberty regeneration is bit-stable: Magic writes parasitics in a run-dependent order and
+  R/C terminals either way round; the characterizer simulates a canonical copy.
 
 ## Layout of the repository
 
@@ -52,8 +93,9 @@ edges with li1 under them, pins on li1. nwell from y = 1.13 to the VPWR edge; ns
 islands that reach the row edge, so abutting cells never meet at an implant corner); hvtp
 band from 1.13 up in hvt cells. Pull-ups `sky130_fd_pr__pfet_01v8_hvt`; the generators
 take the flavour, so each logic cell has an svt (`pfet_01v8`) twin built and LVS-checked
-in `build/cells_svt/` (not a library cell). Tap cell: 3 sites, pitch 13.8 um (LU.2/LU.3
-distance 15 um).
+in `build/cells_svt/` (not a library cell). Tap cell: 3 sites, in-row pitch 27.6 um
+(OpenROAD tapcell checkerboard `-distance 13.8`; LU.2/LU.3 distance 15 um; 13.8 in a row
+left too little room for clkbuf_16).
 
 ## Python
 

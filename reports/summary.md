@@ -9,25 +9,29 @@ Simulation: Magic-extracted netlist with R and C parasitics, kit combined models
 
 | cell | width um | Magic DRC | KLayout DRC | LVS | svt twin LVS | sim tt | sim ss | tpd tt rise/fall ps | tpd ss rise/fall ps |
 |---|---|---|---|---|---|---|---|---|---|
-| buf_1 | 2.30 | 0 | 0 | pass | pass | pass | pass | 104.9 / 113.7 | 155.9 / 173.9 |
-| buf_16 | 10.12 | 0 | 0 | pass | pass | pass | pass | 80.1 / 121.4 | 120.5 / 177.1 |
-| buf_2 | 2.76 | 0 | 0 | pass | pass | pass | pass | 85.6 / 105.2 | 126.6 / 153.7 |
-| buf_4 | 3.68 | 0 | 0 | pass | pass | pass | pass | 94.7 / 137.3 | 142.7 / 201.1 |
-| buf_8 | 5.98 | 0 | 0 | pass | pass | pass | pass | 84.5 / 125.9 | 127.0 / 183.7 |
-| clkbuf_16 | 10.58 | 0 | 0 | pass | pass | pass | pass | 111.2 / 123.8 | 176.3 / 180.5 |
-| clkbuf_4 | 3.68 | 0 | 0 | pass | pass | pass | pass | 129.5 / 139.1 | 205.5 / 203.6 |
-| clkbuf_8 | 5.98 | 0 | 0 | pass | pass | pass | pass | 116.7 / 128.2 | 184.8 / 186.9 |
-| clkinv_4 | 3.68 | 0 | 0 | pass | pass | pass | pass | 42.1 / 42.9 | 66.0 / 58.1 |
+| buf_1 | 2.76 | 0 | 0 | pass | pass | pass | pass | 157.0 / 140.1 | 235.5 / 208.8 |
+| buf_16 | 11.96 | 0 | 0 | pass | pass | pass | pass | 121.2 / 216.3 | 191.9 / 320.4 |
+| buf_2 | 3.22 | 0 | 0 | pass | pass | pass | pass | 129.4 / 167.3 | 199.0 / 248.1 |
+| buf_4 | 4.14 | 0 | 0 | pass | pass | pass | pass | 143.3 / 237.3 | 226.2 / 352.7 |
+| buf_8 | 6.90 | 0 | 0 | pass | pass | pass | pass | 128.1 / 222.2 | 202.3 / 329.1 |
+| clkbuf_16 | 14.26 | 0 | 0 | pass | pass | pass | pass | 160.6 / 164.9 | 255.6 / 244.4 |
+| clkbuf_4 | 4.60 | 0 | 0 | pass | pass | pass | pass | 186.6 / 188.5 | 295.3 / 281.8 |
+| clkbuf_8 | 7.82 | 0 | 0 | pass | pass | pass | pass | 169.7 / 172.9 | 269.2 / 257.0 |
+| clkinv_4 | 3.22 | 0 | 0 | pass | pass | pass | pass | 62.4 / 55.5 | 105.7 / 74.5 |
+| decap_4 | 1.84 | 0 | 0 | pass | - | pass (I(VPWR) 8.7e-19 A) | pass (I(VPWR) 4.3e-19 A) | - | - |
+| diode | 0.92 | 0 | 0 | pass | - | pass (I(VPWR) 0.0e+00 A) | pass (I(VPWR) 0.0e+00 A) | - | - |
 | fill_1 | 0.46 | 0 | 0 | pass | - | pass (I(VPWR) 0.0e+00 A) | pass (I(VPWR) 0.0e+00 A) | - | - |
 | fill_2 | 0.92 | 0 | 0 | pass | - | pass (I(VPWR) 0.0e+00 A) | pass (I(VPWR) 0.0e+00 A) | - | - |
-| inv_1 | 1.38 | 0 | 0 | pass | pass | pass | pass | 41.1 / 77.8 | 59.6 / 106.6 |
-| inv_16 | 7.82 | 0 | 0 | pass | pass | pass | pass | 17.7 / 29.1 | 25.4 / 37.4 |
-| inv_2 | 1.84 | 0 | 0 | pass | pass | pass | pass | 28.8 / 50.4 | 40.4 / 67.7 |
-| inv_4 | 2.76 | 0 | 0 | pass | pass | pass | pass | 23.3 / 38.3 | 32.0 / 50.6 |
-| inv_8 | 4.60 | 0 | 0 | pass | pass | pass | pass | 19.7 / 32.2 | 27.6 / 41.9 |
-| nand2_1 | 2.30 | 0 | 0 | pass | pass | pass | pass | 62.6 / 81.5 | 100.0 / 111.7 |
-| nor2_1 | 2.30 | 0 | 0 | pass | pass | pass | pass | 42.9 / 148.4 | 62.3 / 216.8 |
+| inv_1 | 1.84 | 0 | 0 | pass | pass | pass | pass | 74.5 / 78.2 | 118.4 / 107.1 |
+| inv_16 | 9.66 | 0 | 0 | pass | pass | pass | pass | 39.6 / 40.6 | 60.4 / 53.5 |
+| inv_2 | 1.84 | 0 | 0 | pass | pass | pass | pass | 74.5 / 78.2 | 118.4 / 107.1 |
+| inv_4 | 3.22 | 0 | 0 | pass | pass | pass | pass | 54.5 / 56.6 | 85.1 / 76.3 |
+| inv_8 | 5.06 | 0 | 0 | pass | pass | pass | pass | 44.7 / 46.1 | 69.0 / 61.4 |
+| nand2_1 | 2.30 | 0 | 0 | pass | pass | pass | pass | 64.6 / 129.7 | 103.4 / 183.2 |
+| nor2_1 | 2.30 | 0 | 0 | pass | pass | pass | pass | 48.4 / 273.7 | 71.2 / 399.6 |
 | tap | 1.38 | 0 | 0 | pass | - | pass (I(VPWR) 0.0e+00 A) | pass (I(VPWR) 0.0e+00 A) | - | - |
+| tiehi | 1.38 | 0 | 0 | pass | - | pass | pass | - | - |
+| tielo | 1.38 | 0 | 0 | pass | - | pass | pass | - | - |
 
 ## Full swing (extracted, end of each 2 ns vector step)
 
@@ -95,16 +99,20 @@ Simulation: Magic-extracted netlist with R and C parasitics, kit combined models
 | nand2_1 | tt_025C_1v80 | A=1,B=1 | Y=0.0000 | Y=0 |
 | nand2_1 | ss_100C_1v60 | A=0,B=0 | Y=1.6000 | Y=1 |
 | nand2_1 | ss_100C_1v60 | A=0,B=1 | Y=1.6000 | Y=1 |
-| nand2_1 | ss_100C_1v60 | A=1,B=0 | Y=1.5999 | Y=1 |
+| nand2_1 | ss_100C_1v60 | A=1,B=0 | Y=1.5998 | Y=1 |
 | nand2_1 | ss_100C_1v60 | A=1,B=1 | Y=0.0000 | Y=0 |
 | nor2_1 | tt_025C_1v80 | A=0,B=0 | Y=1.8000 | Y=1 |
 | nor2_1 | tt_025C_1v80 | A=0,B=1 | Y=0.0000 | Y=0 |
-| nor2_1 | tt_025C_1v80 | A=1,B=0 | Y=0.0000 | Y=0 |
+| nor2_1 | tt_025C_1v80 | A=1,B=0 | Y=0.0001 | Y=0 |
 | nor2_1 | tt_025C_1v80 | A=1,B=1 | Y=0.0000 | Y=0 |
 | nor2_1 | ss_100C_1v60 | A=0,B=0 | Y=1.6000 | Y=1 |
-| nor2_1 | ss_100C_1v60 | A=0,B=1 | Y=0.0001 | Y=0 |
-| nor2_1 | ss_100C_1v60 | A=1,B=0 | Y=0.0000 | Y=0 |
+| nor2_1 | ss_100C_1v60 | A=0,B=1 | Y=0.0000 | Y=0 |
+| nor2_1 | ss_100C_1v60 | A=1,B=0 | Y=0.0001 | Y=0 |
 | nor2_1 | ss_100C_1v60 | A=1,B=1 | Y=0.0000 | Y=0 |
+| tiehi | tt_025C_1v80 |  | HI=1.8000 | HI=1 |
+| tiehi | ss_100C_1v60 |  | HI=1.6000 | HI=1 |
+| tielo | tt_025C_1v80 |  | LO=-0.0000 | LO=0 |
+| tielo | ss_100C_1v60 |  | LO=0.0000 | LO=0 |
 
 ## Arrays
 
@@ -119,28 +127,32 @@ Simulation: Magic-extracted netlist with R and C parasitics, kit combined models
 - buf_2: All nwells must contain metal-connected N+ taps (nwell.4) x1, P-diff distance to N-tap must be < 15.0um (LU.3) x5, N-diff distance to P-tap must be < 15.0um (LU.2) x5
 - buf_4: All nwells must contain metal-connected N+ taps (nwell.4) x1, P-diff distance to N-tap must be < 15.0um (LU.3) x7, N-diff distance to P-tap must be < 15.0um (LU.2) x7
 - buf_8: All nwells must contain metal-connected N+ taps (nwell.4) x1, P-diff distance to N-tap must be < 15.0um (LU.3) x12, N-diff distance to P-tap must be < 15.0um (LU.2) x12
-- clkbuf_16: All nwells must contain metal-connected N+ taps (nwell.4) x1, P-diff distance to N-tap must be < 15.0um (LU.3) x22, N-diff distance to P-tap must be < 15.0um (LU.2) x22
-- clkbuf_4: All nwells must contain metal-connected N+ taps (nwell.4) x1, P-diff distance to N-tap must be < 15.0um (LU.3) x7, N-diff distance to P-tap must be < 15.0um (LU.2) x7
-- clkbuf_8: All nwells must contain metal-connected N+ taps (nwell.4) x1, P-diff distance to N-tap must be < 15.0um (LU.3) x12, N-diff distance to P-tap must be < 15.0um (LU.2) x12
-- clkinv_4: N-well overlap of P-Diffusion < 36 (diff/tap.8) x5, All nwells must contain metal-connected N+ taps (nwell.4) x1, P-diff distance to N-tap must be < 15.0um (LU.3) x5, N-diff distance to P-tap must be < 15.0um (LU.2) x5
+- clkbuf_16: All nwells must contain metal-connected N+ taps (nwell.4) x1, P-diff distance to N-tap must be < 15.0um (LU.3) x26, N-diff distance to P-tap must be < 15.0um (LU.2) x26
+- clkbuf_4: All nwells must contain metal-connected N+ taps (nwell.4) x1, P-diff distance to N-tap must be < 15.0um (LU.3) x8, N-diff distance to P-tap must be < 15.0um (LU.2) x8
+- clkbuf_8: All nwells must contain metal-connected N+ taps (nwell.4) x1, P-diff distance to N-tap must be < 15.0um (LU.3) x14, N-diff distance to P-tap must be < 15.0um (LU.2) x14
+- clkinv_4: All nwells must contain metal-connected N+ taps (nwell.4) x1, P-diff distance to N-tap must be < 15.0um (LU.3) x5, N-diff distance to P-tap must be < 15.0um (LU.2) x5
+- decap_4: N-well overlap of P-Diffusion < 36 (diff/tap.8) x6, All nwells must contain metal-connected N+ taps (nwell.4) x1, P-diff distance to N-tap must be < 15.0um (LU.3) x2, N-diff distance to P-tap must be < 15.0um (LU.2) x2
+- diode: All nwells must contain metal-connected N+ taps (nwell.4) x1
 - fill_1: All nwells must contain metal-connected N+ taps (nwell.4) x1
 - fill_2: All nwells must contain metal-connected N+ taps (nwell.4) x1
-- inv_1: All nwells must contain metal-connected N+ taps (nwell.4) x1, P-diff distance to N-tap must be < 15.0um (LU.3) x2, N-diff distance to P-tap must be < 15.0um (LU.2) x2
+- inv_1: N-well overlap of P-Diffusion < 36 (diff/tap.8) x5, All nwells must contain metal-connected N+ taps (nwell.4) x1, P-diff distance to N-tap must be < 15.0um (LU.3) x3, N-diff distance to P-tap must be < 15.0um (LU.2) x3
 - inv_16: All nwells must contain metal-connected N+ taps (nwell.4) x1, P-diff distance to N-tap must be < 15.0um (LU.3) x17, N-diff distance to P-tap must be < 15.0um (LU.2) x17
-- inv_2: All nwells must contain metal-connected N+ taps (nwell.4) x1, P-diff distance to N-tap must be < 15.0um (LU.3) x3, N-diff distance to P-tap must be < 15.0um (LU.2) x3
+- inv_2: N-well overlap of P-Diffusion < 36 (diff/tap.8) x5, All nwells must contain metal-connected N+ taps (nwell.4) x1, P-diff distance to N-tap must be < 15.0um (LU.3) x3, N-diff distance to P-tap must be < 15.0um (LU.2) x3
 - inv_4: All nwells must contain metal-connected N+ taps (nwell.4) x1, P-diff distance to N-tap must be < 15.0um (LU.3) x5, N-diff distance to P-tap must be < 15.0um (LU.2) x5
 - inv_8: All nwells must contain metal-connected N+ taps (nwell.4) x1, P-diff distance to N-tap must be < 15.0um (LU.3) x9, N-diff distance to P-tap must be < 15.0um (LU.2) x9
 - nand2_1: All nwells must contain metal-connected N+ taps (nwell.4) x1, P-diff distance to N-tap must be < 15.0um (LU.3) x3, N-diff distance to P-tap must be < 15.0um (LU.2) x3
 - nor2_1: All nwells must contain metal-connected N+ taps (nwell.4) x1, P-diff distance to N-tap must be < 15.0um (LU.3) x3, N-diff distance to P-tap must be < 15.0um (LU.2) x3
 - tap: clean
+- tiehi: N-well overlap of P-Diffusion < 36 (diff/tap.8) x3, All nwells must contain metal-connected N+ taps (nwell.4) x1, P-diff distance to N-tap must be < 15.0um (LU.3) x2, N-diff distance to P-tap must be < 15.0um (LU.2) x2
+- tielo: N-well overlap of P-Diffusion < 36 (diff/tap.8) x3, All nwells must contain metal-connected N+ taps (nwell.4) x1, P-diff distance to N-tap must be < 15.0um (LU.3) x2, N-diff distance to P-tap must be < 15.0um (LU.2) x2
 
 ## Stage times (s)
 
 | stage | seconds |
 |---|---|
-| cells | 5.6 |
-| gds | 2.3 |
-| drc | 18.7 |
+| cells | 12.7 |
+| gds | 17.8 |
+| drc | 46.5 |
 | views | 0.0 |
-| sim | 1.3 |
-| total | 28.0 |
+| sim | 2.0 |
+| total | 79.0 |
