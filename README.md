@@ -13,6 +13,11 @@ make test    # set-up, rebuild everything into build/ and run the tests (pytest)
 ```
 
 `.ci/run` runs exactly `make test`. `J=N` sets the parallelism (default `nproc`).
+At the end pytest prints the time of each stage (library build steps, each test file) and the total.
+
+CI time, measured 2026-12-16 on a clean clone (`taskset -c 0,1 env J=2 .ci/run`, 2 cores,
+including the venv set-up): **568 s, 371 tests passed** (library build ~120 s, Liberty
+regeneration and checks ~280 s, block + ORFS ~195 s, faults 45 s, XOR 13 s).
 
 ## What it drives and where things go
 
