@@ -188,7 +188,8 @@ def run_all(specs, jobs, publish=False):
     write_atomic(BUILD / "lef" / "pulse_rack_tech.tlef", lef.tech_lef())
     spice = ["* pulse-rack cell netlists (xschem, from cells/*/*.sch)"]
     for s in specs:
-        spice.append((cell_dir(s) / f"{s['name']}.sch.spice").read_text())
+        # xschem's sch_path comment holds the checkout's absolute path: keep it repo-relative
+        spice.append((cell_dir(s) / f"{s['name']}.sch.spice").read_text().replace(f"{ROOT}/", ""))
     write_atomic(vdir / "spice" / "pulse_rack.spice", "\n".join(spice))
     stage_t["views"] = time.time() - t
 

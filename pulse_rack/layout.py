@@ -32,6 +32,9 @@ TAP_W = 0.17
 NPC_EDGE = 0.235      # poly contact to the cell edge: npc enclosure 0.1 + half of npc.2 (0.27)
 NPC_ENC = 0.1         # npc around a poly contact
 NPC_S = 0.27          # npc.2
+POLY_S = 0.21         # poly.2
+POLY_EXT = 0.25       # poly.7: diffusion beyond a gate
+SHARE_GAP = 2 * POLY_EXT   # gate to gate across a column shared by two buffer stages
 TAP_H = 0.47          # tap area >= 0.0701 um^2 (0.17 x 0.41 fails)
 
 
@@ -194,14 +197,16 @@ def _contacts(y0, y1, from_top):
 
 
 class _Stage:
-    """Geometry of one inverter stage: an input poly contact at the left of its own
-    diffusion, nf fingers (source columns at both ends), drains joined at the lane.
+    """Geometry of one inverter stage: nf fingers (source columns at both ends), drains
+    joined at the lane.  The input poly contact sits in the lane between the n and p
+    contacts of the first (source) column, whose li1 stays out of the lane; it is NPC_EDGE
+    from the stage origin x0 (so a neighbour's npc keeps npc.2).
 
     ns = 2 (n stack): nf *units* of two gates each; on the n stripe the two nfets of a
     unit are in series (no contact on the odd columns; columns 0, 4, .. VGND, 2, 6, .. Y),
     on the p stripe the two pfets are in parallel (even columns VPWR, odd columns Y)."""
 
-    def __init__(self, x0, nf, wn, wp, ln=0.15, lp=0.15, name="?", ns=1):
+    def __init__(self, x0, nf, wn, wp, ln=0.15, lp=0.15, name="?", ns=1, lead=0.0, flip=False):
         dv = row()["device"]
         if ns not in (1, 2):
             raise ValueError(f"{name}: n stack ns={ns} (1 or 2 supported)")
@@ -212,25 +217,46 @@ class _Stage:
             raise ValueError(f"{name}: Wn/Wp exceed the row's stripe limits")
         lg = max(ln, lp)                       # the gate pitch grows with L
         self.pcy = dv["pc_y"]
-        self.pcx0 = x0 + 0.235                 # input poly contact
+        self.pcx0 = x0 + NPC_EDGE              # input poly contact, over column 0
         self.pcx1 = self.pcx0 + LICON
         pitch = LICON + 2 * LICON_GATE + lg
-        self.xs = [x0 + 0.46 + k * pitch for k in range(ns * nf + 1)]      # contact columns
-        self.gates = [(self.xs[k] + LICON / 2 + LICON_GATE, self.xs[k + 1] - LICON / 2 - LICON_GATE)
+        self.c0 = dv["edge_margin_diff"] + DIFF_ENC_END + LICON / 2    # x0 to column 0
+        # contact columns; `lead` widens the diffusion between column 0 and the first gate
+        self.xs = [x0 + self.c0 + (lead if k else 0.0) + k * pitch for k in range(ns * nf + 1)]
+        self.gates = [(self.xs[k + 1] - LICON / 2 - LICON_GATE - lg, self.xs[k + 1] - LICON / 2 - LICON_GATE)
                       for k in range(ns * nf)]
         self.dx0 = self.xs[0] - LICON / 2 - DIFF_ENC_END
         self.dx1 = self.xs[-1] + LICON / 2 + DIFF_ENC_END
         self.ncont = _contacts(self.ny0, self.ny1, from_top=False)
         self.pcont = _contacts(self.py0, self.py1, from_top=True)
-        self.drains = self.xs[1::2] if ns == 1 else [x for k, x in enumerate(self.xs) if k % 4 != 0]
+        if flip and ns != 2:
+            raise ValueError(f"{name}: only a stacked stage (ns = 2) can be flipped")
+        self.flip = flip
+        # flip (ns = 2): the n stacks mirrored, Y at columns 0, 4, .. and VGND at 2, 6, ..;
+        # an n Y column joins its p drain neighbours by a bar just inside its n contacts'
+        # li1 (out of the lane), so the lane stays free over column 0 and the stage ends on
+        # a rail column when nf is odd
+        self.drains = (self.xs[1::2] if ns == 1 or flip else
+                       [x for k, x in enumerate(self.xs) if k % 4 != 0])
         # li1 of the input contact: covers two met1 tracks (a router can reach it)
-        self.in_li = (x0 + 0.145, self.pcy - 0.265, self.pcx1, self.pcy + 0.245)
+        self.in_li = (self.pcx0, self.pcy - 0.265, self.pcx1, self.pcy + 0.245)
         # drain columns' li1 span (n contact to p contact)
         self.drain_y = (min(c for c, _ in self.ncont) - LI_ENC, max(c for _, c in self.pcont) + LI_ENC)
+        n_hi = max(c for _, c in self.ncont) + LI_ENC
+        self.low_bar = (n_hi - LI_W, n_hi)        # flip: n Y column to its p drain neighbours
+
+    def ends_on_rail(self):
+        """The last column is a rail column (n source and p source)."""
+        return self.nf % 2 == 0 if self.ns == 1 else (self.nf % 2 == 0) != self.flip
+
+    def share_input_at(self, x):
+        """Move the input poly contact to x (its left edge), e.g. into a shared column."""
+        self.pcx0, self.pcx1 = x, x + LICON
+        self.in_li = (self.pcx0, self.in_li[1], self.pcx1, self.in_li[3])
 
     def next_x0(self):
         """Origin of a following stage: its diffusion 0.27 (diff/tap.3) from this one."""
-        return self.dx1 + 0.27 - (0.46 - LICON / 2 - DIFF_ENC_END)
+        return self.dx1 + 0.27 - (self.c0 - LICON / 2 - DIFF_ENC_END)
 
     def draw(self, d: Drawing, flavour: str):
         H = row()["row"]["height"]
@@ -276,12 +302,17 @@ class _Stage:
         for (c0, c1) in self.pcont:
             d.rect("pdiffc", x0, c0, x1, c1)
         if k % 2:              # p drain (Y) down to the lane bar; n inside the stack
-            d.rect("locali", x0, bar[0], x1, self.drain_y[1])
+            d.rect("locali", x0, self.low_bar[0] if self.flip else bar[0], x1, self.drain_y[1])
             return
         for (c0, c1) in self.ncont:
             d.rect("ndiffc", x0, c0, x1, c1)
         d.rect("locali", x0, min(c for c, _ in self.pcont) - LI_ENC, x1, H + li_rail)
-        if k % 4 == 0:         # n source to VGND
+        if self.flip and k % 4 == 0:   # n drain (Y): bar to the p drain columns beside it
+            d.rect("locali", x0, self.drain_y[0], x1, self.low_bar[1])
+            xl = self.xs[max(k - 1, 0)] - LICON / 2
+            xr = self.xs[min(k + 1, len(self.xs) - 1)] + LICON / 2
+            d.rect("locali", xl, self.low_bar[0], xr, self.low_bar[1])
+        elif (k % 4 == 0) != self.flip:   # n source to VGND
             d.rect("locali", x0, -li_rail, x1, max(c for _, c in self.ncont) + LI_ENC)
         else:                  # n drain (Y) up to the lane bar
             d.rect("locali", x0, self.drain_y[0], x1, bar[1])
@@ -292,6 +323,8 @@ class _Stage:
 
     def out_pin(self):
         x0 = self.drains[0] - LICON / 2
+        if self.flip:          # first p drain column, from the low bar up to its contacts
+            return (x0, self.low_bar[0], x0 + LICON, self.drain_y[1])
         if self.ns == 2:       # first p drain column, lane bar up to its contacts
             return (x0, self.pcy - LI_W / 2, x0 + LICON, self.drain_y[1])
         return (x0, self.drain_y[0], x0 + LICON, self.drain_y[1])
@@ -310,7 +343,7 @@ def _stage_params(L, suffix=""):
 
 
 def gen_inv(spec, flavour):
-    """Inverter: A on a poly contact at the left, nf fingers, drains joined into Y."""
+    """Inverter: A on a poly contact in the lane over the first column, nf fingers, drains joined into Y."""
     st = _Stage(0.0, name=spec["name"], **_stage_params(spec["layout"]))
     d = Drawing(spec["name"], _width(st.dx1))
     props = frame(d, flavour)
@@ -321,12 +354,28 @@ def gen_inv(spec, flavour):
 
 
 def gen_buf(spec, flavour):
-    """Buffer: two inverter stages in a row, each on its own diffusion.  Stage 1
-    (nf1/wn1/wp1/ln1/lp1) takes A; its drains run along the lane to stage 2's input
-    contact; stage 2 (nf2/...) drives X."""
+    """Buffer: two inverter stages in a row.  Stage 1 (nf1/wn1/wp1/ln1/lp1) takes A; its
+    drains run along the lane to stage 2's input contact; stage 2 (nf2/...) drives X.
+    When stage 1 ends on a rail column (nf1 even) the two stages share that column's
+    diffusion: it is SHARE_GAP wide between the gates of the two stages, with one contact
+    column in the middle (so a step from wn1 to wn2 stays poly.7 from both gates) and stage
+    2's input poly contact in the lane one poly.2 from stage 1's last gate.  Otherwise each
+    stage has its own diffusion, stage 2's input contact over its first (rail) column."""
     L = spec["layout"]
-    s1 = _Stage(0.0, name=spec["name"], **_stage_params(L, "1"))
-    s2 = _Stage(s1.next_x0(), name=spec["name"], **_stage_params(L, "2"))
+    p1 = _stage_params(L, "1")
+    # a stacked stage 1 with nf1 odd is flipped so that it too ends on a rail column
+    s1 = _Stage(0.0, name=spec["name"], flip=p1["ns"] == 2 and p1["nf"] % 2 == 1, **p1)
+    if s1.ends_on_rail():
+        g1 = s1.gates[-1][1]                       # stage 1's last gate, right edge
+        xc = g1 + SHARE_GAP / 2                    # the shared contact column
+        lead = SHARE_GAP / 2 - LICON / 2 - LICON_GATE
+        s2 = _Stage(xc - s1.c0, name=spec["name"], lead=lead, **_stage_params(L, "2"))
+        s2.share_input_at(g1 + POLY_S + PC_ENC_SHORT)
+        if s2.pcx0 - PC_ENC_SHORT + 2 * PC_ENC_SHORT + LICON > s2.gates[0][0] + 1e-9:
+            raise ValueError(f"{spec['name']}: shared column too narrow for the input contact")
+        s1.dx1 = s2.dx0 = xc
+    else:
+        s2 = _Stage(s1.next_x0(), name=spec["name"], **_stage_params(L, "2"))
     d = Drawing(spec["name"], _width(s2.dx1))
     props = frame(d, flavour)
     s1.draw(d, flavour)
@@ -341,17 +390,21 @@ def gen_buf(spec, flavour):
 
 
 def gen_gate2(spec, flavour):
-    """Two-input NAND / NOR, one finger per input: columns c0 - gA - c1 - gB - c2.
+    """Two-input NAND / NOR, one finger per input: columns c0 - gL - c1 - gR - c2.
     `stack` = "n" (nand) or "p" (nor) names the series side: there c1 has no contact,
     c0 is Y and c2 the rail; on the parallel side c0/c2 are the rail and c1 is Y.
-    A's poly contact sits left of c0, far enough for c0's Y li1 to enter the lane
-    (li1 bar c0-c1 at pc_y); B's sits right of c2 as in the inverter.
+    Y's two columns are joined by an li1 bar on the series side, just inside its contacts'
+    li1 (over the diffusion, out of the lane), so the lane is free over c0 and c2: the left
+    input's poly contact sits there over c0, the right input's over c2 (each NPC_EDGE from
+    the cell edge).
     ln / lp (default 0.15): nfet / pfet L (the gate pitch takes the larger); swap_ab = true
     puts B on the left gate and A on the right one (the series device at the rail is A's)."""
     t = row()
     H, dv = t["row"]["height"], t["device"]
     L = spec["layout"]
     stack = L["stack"]
+    if stack not in ("n", "p"):
+        raise ValueError(f"{spec['name']}: gate2 stack must be n or p")
     ln, lp = L.get("ln", 0.15), L.get("lp", 0.15)
     wn, wp, lg = L["wn"], L["wp"], max(ln, lp)
     ny0, ny1 = dv["ndiff_y0"], dv["ndiff_y0"] + wn
@@ -360,17 +413,10 @@ def gen_gate2(spec, flavour):
         raise ValueError(f"{spec['name']}: Wn/Wp exceed the row's stripe limits")
     pcy = dv["pc_y"]
     pitch = LICON + 2 * LICON_GATE + lg
-    # A's contact li1 must keep li.3 from c0's li1 in the lane; its poly pad the poly margin
-    # and its npc (0.1 around the contact) half of npc.2 (0.27) from the cell edge
-    a_lic1 = max(dv["edge_margin_poly"] + PC_ENC_SHORT, NPC_EDGE) + LICON
-    c0 = a_lic1 + LI_S + LICON / 2
+    c0 = dv["edge_margin_diff"] + DIFF_ENC_END + LICON / 2
     xs = [c0 + k * pitch for k in range(3)]
     gates = [(xs[k] + LICON / 2 + LICON_GATE, xs[k + 1] - LICON / 2 - LICON_GATE) for k in range(2)]
-    b_lic0 = xs[2] + LICON / 2 - 0.03          # as the inverter's A, mirrored
-    end = max(xs[2] + LICON / 2 + DIFF_ENC_END + dv["edge_margin_diff"],
-              b_lic0 + LICON + PC_ENC_SHORT + dv["edge_margin_poly"],
-              b_lic0 + LICON + dv["edge_margin_li"], b_lic0 + LICON + NPC_EDGE)
-    d = Drawing(spec["name"], _width(end - dv["edge_margin_diff"]))
+    d = Drawing(spec["name"], _width(xs[2] + LICON / 2 + DIFF_ENC_END))
     props = frame(d, flavour)
     pgate = "pfethvt" if flavour == "hvt" else "pfet"
     dx0, dx1 = xs[0] - LICON / 2 - DIFF_ENC_END, xs[-1] + LICON / 2 + DIFF_ENC_END
@@ -385,10 +431,12 @@ def gen_gate2(spec, flavour):
         d.rect(pgate, gc - lp / 2, py0, gc + lp / 2, py1)
     pins = {}
     left, right = ("B", "A") if L.get("swap_ab") else ("A", "B")
-    for name, lic0, bar in ((left, a_lic1 - LICON, (a_lic1, gcs[0])),
-                            (right, b_lic0, (gcs[1], b_lic0))):
-        d.rect("poly", lic0 - PC_ENC_SHORT, lane[0], lic0 + LICON + PC_ENC_SHORT, lane[1])
-        d.rect("poly", bar[0], lane[0], bar[1], lane[1])
+    l_lic0 = NPC_EDGE
+    r_lic0 = d.width - NPC_EDGE - LICON
+    for name, lic0, g in ((left, l_lic0, gates[0]), (right, r_lic0, gates[1])):
+        pad = (lic0 - PC_ENC_SHORT, lic0 + LICON + PC_ENC_SHORT)
+        d.rect("poly", pad[0], lane[0], pad[1], lane[1])
+        d.rect("poly", min(pad[0], g[0]), lane[0], max(pad[1], g[1]), lane[1])
         d.rect("polycont", lic0, pcy - LICON / 2, lic0 + LICON, pcy + LICON / 2)
         li = (lic0, pcy - 0.265, lic0 + LICON, pcy + 0.245)
         d.rect("locali", *li)
@@ -398,7 +446,8 @@ def gen_gate2(spec, flavour):
     li_rail = t["row"]["li_rail_width"] / 2
     n_lo, n_hi = min(c for c, _ in ncont) - LI_ENC, max(c for _, c in ncont) + LI_ENC
     p_lo, p_hi = min(c for c, _ in pcont) - LI_ENC, max(c for _, c in pcont) + LI_ENC
-    bar = (pcy - LI_W / 2, pcy + LI_W / 2)
+    # Y bar on the series side: c0 (Y there) to c1 (Y on the parallel side)
+    bar = (n_hi - LI_W, n_hi) if stack == "n" else (p_lo, p_lo + LI_W)
     for k, xc in enumerate(xs):
         x0, x1 = xc - LICON / 2, xc + LICON / 2
         for side in "np":
@@ -409,9 +458,9 @@ def gen_gate2(spec, flavour):
                 d.rect(ctype, x0, c0_, x1, c1_)
             is_y = (k == 0) if side == stack else (k == 1)
             if side == "n":
-                d.rect("locali", x0, n_lo if is_y else -li_rail, x1, bar[1] if is_y else n_hi)
+                d.rect("locali", x0, n_lo if is_y else -li_rail, x1, max(bar[1], n_hi) if is_y else n_hi)
             else:
-                d.rect("locali", x0, bar[0] if is_y else p_lo, x1, p_hi if is_y else H + li_rail)
+                d.rect("locali", x0, min(bar[0], p_lo) if is_y else p_lo, x1, p_hi if is_y else H + li_rail)
     d.rect("locali", xs[0] - LICON / 2, bar[0], xs[1] + LICON / 2, bar[1])
     y1 = xs[1] - LICON / 2
     ypin = (y1, n_lo, y1 + LICON, bar[1]) if stack == "p" else (y1, bar[0], y1 + LICON, p_hi)

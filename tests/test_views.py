@@ -13,8 +13,8 @@ VIEWS = [("lef", "pulse_rack.lef"), ("lef", "pulse_rack_site.lef"),
 
 
 def normalise(text):
-    # Only what is not content may differ: the schematic path comment xschem writes.
-    return [l for l in text.splitlines() if not l.startswith("** sch_path:")]
+    # byte-for-byte but for line endings (the schematic paths are repo-relative)
+    return text.splitlines()
 
 
 @pytest.mark.parametrize("sub,name", VIEWS)
