@@ -8,14 +8,14 @@ Design `blocks/pulse_block.v` (combinational: no register in 0.1): 8-bit adder, 
 
 | fact | value |
 |---|---|
-| die | 68.08 x 66.64 um (4537 um^2) |
-| core | 57.04 x 57.12 um, 24 rows |
+| die | 61.64 x 64.26 um (3961 um^2) |
+| core | 50.60 x 54.74 um, 23 rows |
 | Liberty | `views/lib` |
 | in-row tap pitch | 27.6 um (tech/row.toml) |
-| cell area (no fill/decap) | 1964.1 um^2 |
-| utilization (no fill/decap) | 60.3 % |
-| instances (all, final netlist) | 798 |
-| signal wire length | 4012 um |
+| cell area (no fill/decap) | 1663.0 um^2 |
+| utilization (no fill/decap) | 60.0 % |
+| instances (all, final netlist) | 741 |
+| signal wire length | 3607 um |
 | detailed-route violations | 0 |
 | antenna violations (check_antennas) | 0 |
 | Magic DRC drc(full), whole block | 0 |
@@ -32,8 +32,8 @@ Routed netlist; SPEF written by OpenROAD `estimate_parasitics -global_routing` (
 
 | corner | setup WNS ns | setup TNS ns | hold WNS ns | hold TNS ns | worst setup path: arrival ns, endpoint | worst hold path: arrival ns, endpoint |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80 | 3.502 | 0.000 | 1.212 | 0.000 | 5.998 at gclk[0] | 0.712 at gclk[4] |
-| ss_100C_1v60 | 2.322 | 0.000 | 1.327 | 0.000 | 7.178 at cout | 0.827 at gclk[4] |
+| tt_025C_1v80 | 3.529 | 0.000 | 1.204 | 0.000 | 5.971 at gclk[3] | 0.704 at gclk[1] |
+| ss_100C_1v60 | 2.579 | 0.000 | 1.315 | 0.000 | 6.921 at cout | 0.815 at gclk[1] |
 
 ## Cells (final netlist)
 
@@ -50,10 +50,10 @@ Every cell of `cells/` must appear; missing ones are listed.
 | pulse_rack__clkbuf_4 | 4 |
 | pulse_rack__clkbuf_8 | 2 |
 | pulse_rack__clkinv_4 | 8 |
-| pulse_rack__decap_4 | 221 |
+| pulse_rack__decap_4 | 175 |
 | pulse_rack__diode | 1 |
-| pulse_rack__fill_1 | 102 |
-| pulse_rack__fill_2 | 98 |
+| pulse_rack__fill_1 | 101 |
+| pulse_rack__fill_2 | 105 |
 | pulse_rack__inv_1 | 45 |
 | pulse_rack__inv_16 | 1 |
 | pulse_rack__inv_2 | 1 |
@@ -61,7 +61,7 @@ Every cell of `cells/` must appear; missing ones are listed.
 | pulse_rack__inv_8 | 1 |
 | pulse_rack__nand2_1 | 77 |
 | pulse_rack__nor2_1 | 108 |
-| pulse_rack__tap | 100 |
+| pulse_rack__tap | 83 |
 | pulse_rack__tiehi | 2 |
 | pulse_rack__tielo | 2 |
 
@@ -73,30 +73,30 @@ Fill cells used by filler_placement: pulse_rack__decap_4, pulse_rack__fill_2, pu
 
 | step | s |
 |---|---|
-| openroad: read | 0.02 |
+| openroad: read | 0.04 |
 | openroad: floorplan | 0.00 |
-| openroad: pdn | 0.00 |
-| openroad: place | 0.25 |
-| openroad: repair_timing | 0.03 |
-| openroad: global_route | 0.06 |
-| openroad: detailed_route | 24.55 |
+| openroad: pdn | 0.01 |
+| openroad: place | 0.36 |
+| openroad: repair_timing | 0.04 |
+| openroad: global_route | 0.09 |
+| openroad: detailed_route | 32.84 |
 | openroad: filler | 0.01 |
 | openroad: antenna | 0.01 |
 | openroad: extract | 0.02 |
-| openroad: write | 0.01 |
-| yosys | 0.28 |
-| openroad | 25.21 |
-| merge | 0.38 |
-| magic_drc_extract | 2.71 |
-| klayout_drc | 4.11 |
-| lvs | 0.17 |
-| sta | 0.13 |
-| orfs | 31.20 |
-| total | 64.19 |
+| openroad: write | 0.02 |
+| yosys | 0.39 |
+| openroad | 33.71 |
+| merge | 0.59 |
+| magic_drc_extract | 3.40 |
+| klayout_drc | 5.16 |
+| lvs | 0.22 |
+| sta | 0.16 |
+| orfs | 95.90 |
+| total | 139.53 |
 
 ## ORFS
 
-OpenROAD-flow-scripts with `PLATFORM_DIR=platform/pulse_rack` and `blocks/pulse_block.orfs.mk`, `make route` (2 threads): reached in 31 s, detailed-route violations 0.
+OpenROAD-flow-scripts with `PLATFORM_DIR=platform/pulse_rack` and `blocks/pulse_block.orfs.mk`, `make route` (2 threads): reached in 96 s, detailed-route violations 0.
 
 ![routed block](block.png)
 

@@ -9,26 +9,26 @@ Simulation: Magic-extracted netlist with R and C parasitics, kit combined models
 
 | cell | width um | Magic DRC | KLayout DRC | LVS | svt twin LVS | sim tt | sim ss | tpd tt rise/fall ps | tpd ss rise/fall ps |
 |---|---|---|---|---|---|---|---|---|---|
-| buf_1 | 2.76 | 0 | 0 | pass | pass | pass | pass | 157.0 / 140.1 | 235.5 / 208.8 |
-| buf_16 | 11.96 | 0 | 0 | pass | pass | pass | pass | 121.2 / 216.3 | 191.9 / 320.4 |
-| buf_2 | 3.22 | 0 | 0 | pass | pass | pass | pass | 129.4 / 167.3 | 199.0 / 248.1 |
-| buf_4 | 4.14 | 0 | 0 | pass | pass | pass | pass | 143.3 / 237.3 | 226.2 / 352.7 |
-| buf_8 | 6.90 | 0 | 0 | pass | pass | pass | pass | 128.1 / 222.2 | 202.3 / 329.1 |
-| clkbuf_16 | 14.26 | 0 | 0 | pass | pass | pass | pass | 160.6 / 164.9 | 255.6 / 244.4 |
-| clkbuf_4 | 4.60 | 0 | 0 | pass | pass | pass | pass | 186.6 / 188.5 | 295.3 / 281.8 |
-| clkbuf_8 | 7.82 | 0 | 0 | pass | pass | pass | pass | 169.7 / 172.9 | 269.2 / 257.0 |
-| clkinv_4 | 3.22 | 0 | 0 | pass | pass | pass | pass | 62.4 / 55.5 | 105.7 / 74.5 |
+| buf_1 | 2.30 | 0 | 0 | pass | pass | pass | pass | 157.4 / 140.5 | 236.1 / 209.4 |
+| buf_16 | 11.50 | 0 | 0 | pass | pass | pass | pass | 121.2 / 216.3 | 191.9 / 320.4 |
+| buf_2 | 2.76 | 0 | 0 | pass | pass | pass | pass | 129.6 / 167.6 | 199.4 / 248.6 |
+| buf_4 | 4.14 | 0 | 0 | pass | pass | pass | pass | 143.5 / 237.6 | 226.5 / 353.2 |
+| buf_8 | 6.44 | 0 | 0 | pass | pass | pass | pass | 128.1 / 222.3 | 202.3 / 329.2 |
+| clkbuf_16 | 13.80 | 0 | 0 | pass | pass | pass | pass | 160.6 / 164.8 | 255.6 / 244.3 |
+| clkbuf_4 | 4.14 | 0 | 0 | pass | pass | pass | pass | 188.2 / 190.1 | 298.1 / 284.4 |
+| clkbuf_8 | 7.36 | 0 | 0 | pass | pass | pass | pass | 169.6 / 172.9 | 269.2 / 256.9 |
+| clkinv_4 | 2.76 | 0 | 0 | pass | pass | pass | pass | 62.5 / 55.5 | 105.7 / 74.6 |
 | decap_4 | 1.84 | 0 | 0 | pass | - | pass (I(VPWR) 8.7e-19 A) | pass (I(VPWR) 4.3e-19 A) | - | - |
 | diode | 0.92 | 0 | 0 | pass | - | pass (I(VPWR) 0.0e+00 A) | pass (I(VPWR) 0.0e+00 A) | - | - |
 | fill_1 | 0.46 | 0 | 0 | pass | - | pass (I(VPWR) 0.0e+00 A) | pass (I(VPWR) 0.0e+00 A) | - | - |
 | fill_2 | 0.92 | 0 | 0 | pass | - | pass (I(VPWR) 0.0e+00 A) | pass (I(VPWR) 0.0e+00 A) | - | - |
-| inv_1 | 1.84 | 0 | 0 | pass | pass | pass | pass | 74.5 / 78.2 | 118.4 / 107.1 |
-| inv_16 | 9.66 | 0 | 0 | pass | pass | pass | pass | 39.6 / 40.6 | 60.4 / 53.5 |
-| inv_2 | 1.84 | 0 | 0 | pass | pass | pass | pass | 74.5 / 78.2 | 118.4 / 107.1 |
-| inv_4 | 3.22 | 0 | 0 | pass | pass | pass | pass | 54.5 / 56.6 | 85.1 / 76.3 |
-| inv_8 | 5.06 | 0 | 0 | pass | pass | pass | pass | 44.7 / 46.1 | 69.0 / 61.4 |
-| nand2_1 | 2.30 | 0 | 0 | pass | pass | pass | pass | 64.6 / 129.7 | 103.4 / 183.2 |
-| nor2_1 | 2.30 | 0 | 0 | pass | pass | pass | pass | 48.4 / 273.7 | 71.2 / 399.6 |
+| inv_1 | 1.84 | 0 | 0 | pass | pass | pass | pass | 74.6 / 78.2 | 118.6 / 107.2 |
+| inv_16 | 9.20 | 0 | 0 | pass | pass | pass | pass | 39.6 / 40.6 | 60.4 / 53.5 |
+| inv_2 | 1.84 | 0 | 0 | pass | pass | pass | pass | 74.6 / 78.2 | 118.6 / 107.2 |
+| inv_4 | 2.76 | 0 | 0 | pass | pass | pass | pass | 54.5 / 56.6 | 85.2 / 76.3 |
+| inv_8 | 5.06 | 0 | 0 | pass | pass | pass | pass | 44.7 / 46.1 | 69.0 / 61.5 |
+| nand2_1 | 1.84 | 0 | 0 | pass | pass | pass | pass | 64.7 / 129.8 | 103.5 / 183.4 |
+| nor2_1 | 1.84 | 0 | 0 | pass | pass | pass | pass | 48.5 / 274.3 | 71.3 / 400.4 |
 | tap | 1.38 | 0 | 0 | pass | - | pass (I(VPWR) 0.0e+00 A) | pass (I(VPWR) 0.0e+00 A) | - | - |
 | tiehi | 1.38 | 0 | 0 | pass | - | pass | pass | - | - |
 | tielo | 1.38 | 0 | 0 | pass | - | pass | pass | - | - |
@@ -111,7 +111,7 @@ Simulation: Magic-extracted netlist with R and C parasitics, kit combined models
 | nor2_1 | ss_100C_1v60 | A=1,B=1 | Y=0.0000 | Y=0 |
 | tiehi | tt_025C_1v80 |  | HI=1.8000 | HI=1 |
 | tiehi | ss_100C_1v60 |  | HI=1.6000 | HI=1 |
-| tielo | tt_025C_1v80 |  | LO=-0.0000 | LO=0 |
+| tielo | tt_025C_1v80 |  | LO=0.0000 | LO=0 |
 | tielo | ss_100C_1v60 |  | LO=0.0000 | LO=0 |
 
 ## Arrays
@@ -122,26 +122,26 @@ Simulation: Magic-extracted netlist with R and C parasitics, kit combined models
 
 ## Lone-cell Magic DRC (informational: tap rules need the frame)
 
-- buf_1: All nwells must contain metal-connected N+ taps (nwell.4) x1, P-diff distance to N-tap must be < 15.0um (LU.3) x4, N-diff distance to P-tap must be < 15.0um (LU.2) x4
-- buf_16: All nwells must contain metal-connected N+ taps (nwell.4) x1, P-diff distance to N-tap must be < 15.0um (LU.3) x22, N-diff distance to P-tap must be < 15.0um (LU.2) x22
-- buf_2: All nwells must contain metal-connected N+ taps (nwell.4) x1, P-diff distance to N-tap must be < 15.0um (LU.3) x5, N-diff distance to P-tap must be < 15.0um (LU.2) x5
-- buf_4: All nwells must contain metal-connected N+ taps (nwell.4) x1, P-diff distance to N-tap must be < 15.0um (LU.3) x7, N-diff distance to P-tap must be < 15.0um (LU.2) x7
-- buf_8: All nwells must contain metal-connected N+ taps (nwell.4) x1, P-diff distance to N-tap must be < 15.0um (LU.3) x12, N-diff distance to P-tap must be < 15.0um (LU.2) x12
-- clkbuf_16: All nwells must contain metal-connected N+ taps (nwell.4) x1, P-diff distance to N-tap must be < 15.0um (LU.3) x26, N-diff distance to P-tap must be < 15.0um (LU.2) x26
-- clkbuf_4: All nwells must contain metal-connected N+ taps (nwell.4) x1, P-diff distance to N-tap must be < 15.0um (LU.3) x8, N-diff distance to P-tap must be < 15.0um (LU.2) x8
-- clkbuf_8: All nwells must contain metal-connected N+ taps (nwell.4) x1, P-diff distance to N-tap must be < 15.0um (LU.3) x14, N-diff distance to P-tap must be < 15.0um (LU.2) x14
-- clkinv_4: All nwells must contain metal-connected N+ taps (nwell.4) x1, P-diff distance to N-tap must be < 15.0um (LU.3) x5, N-diff distance to P-tap must be < 15.0um (LU.2) x5
+- buf_1: N-well overlap of P-Diffusion < 36 (diff/tap.8) x5, All nwells must contain metal-connected N+ taps (nwell.4) x1, P-diff distance to N-tap must be < 15.0um (LU.3) x4, N-diff distance to P-tap must be < 15.0um (LU.2) x4
+- buf_16: N-well overlap of P-Diffusion < 36 (diff/tap.8) x5, All nwells must contain metal-connected N+ taps (nwell.4) x1, P-diff distance to N-tap must be < 15.0um (LU.3) x21, N-diff distance to P-tap must be < 15.0um (LU.2) x22
+- buf_2: N-well overlap of P-Diffusion < 36 (diff/tap.8) x5, All nwells must contain metal-connected N+ taps (nwell.4) x1, P-diff distance to N-tap must be < 15.0um (LU.3) x5, N-diff distance to P-tap must be < 15.0um (LU.2) x5
+- buf_4: N-well overlap of P-Diffusion < 36 (diff/tap.8) x5, All nwells must contain metal-connected N+ taps (nwell.4) x1, P-diff distance to N-tap must be < 15.0um (LU.3) x7, N-diff distance to P-tap must be < 15.0um (LU.2) x7
+- buf_8: N-well overlap of P-Diffusion < 36 (diff/tap.8) x5, All nwells must contain metal-connected N+ taps (nwell.4) x1, P-diff distance to N-tap must be < 15.0um (LU.3) x11, N-diff distance to P-tap must be < 15.0um (LU.2) x12
+- clkbuf_16: N-well overlap of P-Diffusion < 36 (diff/tap.8) x5, All nwells must contain metal-connected N+ taps (nwell.4) x1, P-diff distance to N-tap must be < 15.0um (LU.3) x25, N-diff distance to P-tap must be < 15.0um (LU.2) x25
+- clkbuf_4: N-well overlap of P-Diffusion < 36 (diff/tap.8) x5, All nwells must contain metal-connected N+ taps (nwell.4) x1, P-diff distance to N-tap must be < 15.0um (LU.3) x7, N-diff distance to P-tap must be < 15.0um (LU.2) x7
+- clkbuf_8: N-well overlap of P-Diffusion < 36 (diff/tap.8) x5, All nwells must contain metal-connected N+ taps (nwell.4) x1, P-diff distance to N-tap must be < 15.0um (LU.3) x13, N-diff distance to P-tap must be < 15.0um (LU.2) x13
+- clkinv_4: N-well overlap of P-Diffusion < 36 (diff/tap.8) x5, All nwells must contain metal-connected N+ taps (nwell.4) x1, P-diff distance to N-tap must be < 15.0um (LU.3) x5, N-diff distance to P-tap must be < 15.0um (LU.2) x5
 - decap_4: N-well overlap of P-Diffusion < 36 (diff/tap.8) x6, All nwells must contain metal-connected N+ taps (nwell.4) x1, P-diff distance to N-tap must be < 15.0um (LU.3) x2, N-diff distance to P-tap must be < 15.0um (LU.2) x2
 - diode: All nwells must contain metal-connected N+ taps (nwell.4) x1
 - fill_1: All nwells must contain metal-connected N+ taps (nwell.4) x1
 - fill_2: All nwells must contain metal-connected N+ taps (nwell.4) x1
 - inv_1: N-well overlap of P-Diffusion < 36 (diff/tap.8) x5, All nwells must contain metal-connected N+ taps (nwell.4) x1, P-diff distance to N-tap must be < 15.0um (LU.3) x3, N-diff distance to P-tap must be < 15.0um (LU.2) x3
-- inv_16: All nwells must contain metal-connected N+ taps (nwell.4) x1, P-diff distance to N-tap must be < 15.0um (LU.3) x17, N-diff distance to P-tap must be < 15.0um (LU.2) x17
+- inv_16: N-well overlap of P-Diffusion < 36 (diff/tap.8) x5, All nwells must contain metal-connected N+ taps (nwell.4) x1, P-diff distance to N-tap must be < 15.0um (LU.3) x17, N-diff distance to P-tap must be < 15.0um (LU.2) x17
 - inv_2: N-well overlap of P-Diffusion < 36 (diff/tap.8) x5, All nwells must contain metal-connected N+ taps (nwell.4) x1, P-diff distance to N-tap must be < 15.0um (LU.3) x3, N-diff distance to P-tap must be < 15.0um (LU.2) x3
-- inv_4: All nwells must contain metal-connected N+ taps (nwell.4) x1, P-diff distance to N-tap must be < 15.0um (LU.3) x5, N-diff distance to P-tap must be < 15.0um (LU.2) x5
-- inv_8: All nwells must contain metal-connected N+ taps (nwell.4) x1, P-diff distance to N-tap must be < 15.0um (LU.3) x9, N-diff distance to P-tap must be < 15.0um (LU.2) x9
-- nand2_1: All nwells must contain metal-connected N+ taps (nwell.4) x1, P-diff distance to N-tap must be < 15.0um (LU.3) x3, N-diff distance to P-tap must be < 15.0um (LU.2) x3
-- nor2_1: All nwells must contain metal-connected N+ taps (nwell.4) x1, P-diff distance to N-tap must be < 15.0um (LU.3) x3, N-diff distance to P-tap must be < 15.0um (LU.2) x3
+- inv_4: N-well overlap of P-Diffusion < 36 (diff/tap.8) x5, All nwells must contain metal-connected N+ taps (nwell.4) x1, P-diff distance to N-tap must be < 15.0um (LU.3) x5, N-diff distance to P-tap must be < 15.0um (LU.2) x5
+- inv_8: N-well overlap of P-Diffusion < 36 (diff/tap.8) x5, All nwells must contain metal-connected N+ taps (nwell.4) x1, P-diff distance to N-tap must be < 15.0um (LU.3) x9, N-diff distance to P-tap must be < 15.0um (LU.2) x9
+- nand2_1: N-well overlap of P-Diffusion < 36 (diff/tap.8) x5, All nwells must contain metal-connected N+ taps (nwell.4) x1, P-diff distance to N-tap must be < 15.0um (LU.3) x3, N-diff distance to P-tap must be < 15.0um (LU.2) x3
+- nor2_1: N-well overlap of P-Diffusion < 36 (diff/tap.8) x5, All nwells must contain metal-connected N+ taps (nwell.4) x1, P-diff distance to N-tap must be < 15.0um (LU.3) x3, N-diff distance to P-tap must be < 15.0um (LU.2) x3
 - tap: clean
 - tiehi: N-well overlap of P-Diffusion < 36 (diff/tap.8) x3, All nwells must contain metal-connected N+ taps (nwell.4) x1, P-diff distance to N-tap must be < 15.0um (LU.3) x2, N-diff distance to P-tap must be < 15.0um (LU.2) x2
 - tielo: N-well overlap of P-Diffusion < 36 (diff/tap.8) x3, All nwells must contain metal-connected N+ taps (nwell.4) x1, P-diff distance to N-tap must be < 15.0um (LU.3) x2, N-diff distance to P-tap must be < 15.0um (LU.2) x2
@@ -150,9 +150,9 @@ Simulation: Magic-extracted netlist with R and C parasitics, kit combined models
 
 | stage | seconds |
 |---|---|
-| cells | 12.7 |
-| gds | 17.8 |
-| drc | 46.5 |
+| cells | 10.9 |
+| gds | 12.9 |
+| drc | 45.6 |
 | views | 0.0 |
-| sim | 2.0 |
-| total | 79.0 |
+| sim | 1.9 |
+| total | 71.3 |

@@ -6,30 +6,30 @@ Layers diff 65/20, poly 66/20, li1 67/20, met1 68/20; orientations R0, MX, MY, R
 
 Kit: 3753 non-empty cells (3288 flattened, the rest bounded by area) in 10 GDS files: sky130_fd_io/sky130_ef_io, sky130_fd_io/sky130_ef_io__analog, sky130_fd_io/sky130_ef_io__gpiov2_pad_wrapped, sky130_fd_io/sky130_fd_io, sky130_fd_pr/sky130_fd_pr, sky130_fd_sc_hd/sky130_fd_sc_hd, sky130_sram_macros/sky130_sram_1kbyte_1rw1r_32x256_8, sky130_sram_macros/sky130_sram_1kbyte_1rw1r_8x1024_8, sky130_sram_macros/sky130_sram_2kbyte_1rw1r_32x512_8, sky130_sram_macros/sram_1rw1r_32_256_8_sky130.
 
-Time: kit index 4.43 s (once per process), exact closest-match search 11.00 s for 23 cells; the equal/not-equal decision alone (kit cells with bound U >= 0.99 only) 0.212 s.
+Time: kit index 3.69 s (once per process), exact closest-match search 9.76 s for 23 cells; the equal/not-equal decision alone (kit cells with bound U >= 0.99 only) 0.205 s.
 
 | cell | closest kit cell | library | orientation | score | equal | kit cells XORed | bound of unflattened |
 |---|---|---|---|---|---|---|---|
-| pulse_rack__buf_1 | sky130_fd_sc_hd__or3_1 | sky130_fd_sc_hd/sky130_fd_sc_hd | R0 | 0.397 | no | 775 | - |
-| pulse_rack__buf_16 | sky130_fd_sc_hd__lpflow_clkinvkapwr_16 | sky130_fd_sc_hd/sky130_fd_sc_hd | MY | 0.428 | no | 666 | 0.484 |
-| pulse_rack__buf_2 | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | sky130_fd_sc_hd/sky130_fd_sc_hd | MY | 0.426 | no | 784 | - |
-| pulse_rack__buf_4 | sky130_fd_sc_hd__nor2_4 | sky130_fd_sc_hd/sky130_fd_sc_hd | MY | 0.411 | no | 990 | - |
-| pulse_rack__buf_8 | sky130_fd_sc_hd__nor3b_4 | sky130_fd_sc_hd/sky130_fd_sc_hd | MY | 0.413 | no | 945 | - |
-| pulse_rack__clkbuf_16 | sky130_fd_sc_hd__lpflow_isobufsrckapwr_16 | sky130_fd_sc_hd/sky130_fd_sc_hd | R0 | 0.452 | no | 560 | 0.568 |
-| pulse_rack__clkbuf_4 | sky130_fd_sc_hd__and3b_4 | sky130_fd_sc_hd/sky130_fd_sc_hd | MY | 0.414 | no | 967 | - |
-| pulse_rack__clkbuf_8 | sky130_fd_sc_hd__o41a_4 | sky130_fd_sc_hd/sky130_fd_sc_hd | R0 | 0.418 | no | 879 | - |
-| pulse_rack__clkinv_4 | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | sky130_fd_sc_hd/sky130_fd_sc_hd | MY | 0.434 | no | 834 | - |
+| pulse_rack__buf_1 | sky130_fd_sc_hd__nor2_2 | sky130_fd_sc_hd/sky130_fd_sc_hd | R0 | 0.419 | no | 670 | - |
+| pulse_rack__buf_16 | sky130_fd_sc_hd__lpflow_clkinvkapwr_16 | sky130_fd_sc_hd/sky130_fd_sc_hd | MY | 0.435 | no | 647 | 0.474 |
+| pulse_rack__buf_2 | sky130_fd_sc_hd__clkinvlp_4 | sky130_fd_sc_hd/sky130_fd_sc_hd | R0 | 0.463 | no | 632 | - |
+| pulse_rack__buf_4 | sky130_fd_sc_hd__a32o_1 | sky130_fd_sc_hd/sky130_fd_sc_hd | R0 | 0.442 | no | 823 | - |
+| pulse_rack__buf_8 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | sky130_fd_sc_hd/sky130_fd_sc_hd | R0 | 0.438 | no | 894 | - |
+| pulse_rack__clkbuf_16 | sky130_fd_sc_hd__lpflow_isobufsrckapwr_16 | sky130_fd_sc_hd/sky130_fd_sc_hd | R0 | 0.440 | no | 587 | 0.558 |
+| pulse_rack__clkbuf_4 | sky130_fd_sc_hd__inv_8 | sky130_fd_sc_hd/sky130_fd_sc_hd | MY | 0.443 | no | 862 | - |
+| pulse_rack__clkbuf_8 | sky130_fd_sc_hd__nor2_8 | sky130_fd_sc_hd/sky130_fd_sc_hd | R0 | 0.434 | no | 852 | - |
+| pulse_rack__clkinv_4 | sky130_fd_sc_hd__clkinvlp_4 | sky130_fd_sc_hd/sky130_fd_sc_hd | R0 | 0.489 | no | 640 | - |
 | pulse_rack__decap_4 | sky130_fd_sc_hd__lpflow_decapkapwr_4 | sky130_fd_sc_hd/sky130_fd_sc_hd | MX | 0.514 | no | 295 | - |
 | pulse_rack__diode | sky130_fd_sc_hd__diode_2 | sky130_fd_sc_hd/sky130_fd_sc_hd | R0 | 0.372 | no | 222 | - |
 | pulse_rack__fill_1 | sky130_fd_sc_hd__fill_1 | sky130_fd_sc_hd/sky130_fd_sc_hd | R0 | 0.436 | no | 125 | - |
 | pulse_rack__fill_2 | sky130_fd_sc_hd__fill_2 | sky130_fd_sc_hd/sky130_fd_sc_hd | R0 | 0.436 | no | 167 | - |
-| pulse_rack__inv_1 | sky130_fd_sc_hd__clkinvlp_2 | sky130_fd_sc_hd/sky130_fd_sc_hd | R0 | 0.447 | no | 566 | - |
-| pulse_rack__inv_16 | sky130_fd_sc_hd__lpflow_clkbufkapwr_16 | sky130_fd_sc_hd/sky130_fd_sc_hd | R0 | 0.456 | no | 696 | - |
-| pulse_rack__inv_2 | sky130_fd_sc_hd__clkinvlp_2 | sky130_fd_sc_hd/sky130_fd_sc_hd | R0 | 0.447 | no | 566 | - |
-| pulse_rack__inv_4 | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | sky130_fd_sc_hd/sky130_fd_sc_hd | MY | 0.428 | no | 872 | - |
-| pulse_rack__inv_8 | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | sky130_fd_sc_hd/sky130_fd_sc_hd | R0 | 0.453 | no | 857 | - |
-| pulse_rack__nand2_1 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | sky130_fd_sc_hd/sky130_fd_sc_hd | MY | 0.426 | no | 627 | - |
-| pulse_rack__nor2_1 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | sky130_fd_sc_hd/sky130_fd_sc_hd | MY | 0.427 | no | 639 | - |
+| pulse_rack__inv_1 | sky130_fd_sc_hd__lpflow_decapkapwr_4 | sky130_fd_sc_hd/sky130_fd_sc_hd | MX | 0.429 | no | 659 | - |
+| pulse_rack__inv_16 | sky130_fd_sc_hd__lpflow_clkbufkapwr_16 | sky130_fd_sc_hd/sky130_fd_sc_hd | MY | 0.456 | no | 708 | - |
+| pulse_rack__inv_2 | sky130_fd_sc_hd__lpflow_decapkapwr_4 | sky130_fd_sc_hd/sky130_fd_sc_hd | MX | 0.429 | no | 659 | - |
+| pulse_rack__inv_4 | sky130_fd_sc_hd__clkinvlp_4 | sky130_fd_sc_hd/sky130_fd_sc_hd | R0 | 0.499 | no | 635 | - |
+| pulse_rack__inv_8 | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | sky130_fd_sc_hd/sky130_fd_sc_hd | R0 | 0.454 | no | 852 | - |
+| pulse_rack__nand2_1 | sky130_fd_sc_hd__lpflow_decapkapwr_4 | sky130_fd_sc_hd/sky130_fd_sc_hd | R180 | 0.440 | no | 627 | - |
+| pulse_rack__nor2_1 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | sky130_fd_sc_hd/sky130_fd_sc_hd | R0 | 0.436 | no | 642 | - |
 | pulse_rack__tap | sky130_fd_sc_hd__fill_4 | sky130_fd_sc_hd/sky130_fd_sc_hd | R0 | 0.335 | no | 310 | - |
 | pulse_rack__tiehi | sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | sky130_fd_sc_hd/sky130_fd_sc_hd | MY | 0.456 | no | 168 | - |
 | pulse_rack__tielo | sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | sky130_fd_sc_hd/sky130_fd_sc_hd | MY | 0.456 | no | 168 | - |

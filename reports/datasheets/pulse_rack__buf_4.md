@@ -22,9 +22,9 @@ Area ratio ours / hd: 1.312 (hd area from the kit LEF).
 | device | gate | W um | L um | fingers | total W um |
 |---|---|---|---|---|---|
 | nfet_01v8 | A | 0.42 | 0.15 | 1 | 0.42 |
-| nfet_01v8 | a_160_47# | 0.52 | 0.15 | 4 | 2.08 |
+| nfet_01v8 | a_124_47# | 0.52 | 0.15 | 4 | 2.08 |
 | pfet_01v8_hvt | A | 0.79 | 0.25 | 1 | 0.79 |
-| pfet_01v8_hvt | a_160_47# | 0.79 | 0.25 | 4 | 3.16 |
+| pfet_01v8_hvt | a_124_47# | 0.79 | 0.25 | 4 | 3.16 |
 
 ## Low-leakage choices
 
@@ -41,7 +41,7 @@ Measured on the xschem schematic netlist (no parasitics) at tt_025C_1v80: this c
 
 | pin | rise fF | fall fF | sky130_fd_sc_hd__buf_4 rise / fall fF |
 |---|---|---|---|
-| A | 2.3 | 2.28 | 2.08 / 2.04 |
+| A | 2.28 | 2.25 | 2.08 / 2.04 |
 
 ## Leakage (pW) per input state, Magic-extracted netlist
 
@@ -56,16 +56,16 @@ Measured on the xschem schematic netlist (no parasitics) at tt_025C_1v80: this c
 
 ## Delay (ps)
 
-Input ramp 53.1 ps (20-80 %), 50 %-50 %.  Stated load = 4 x the hd cell's input capacitance = 8.22 fF for both cells; 'equal Cin' load = 4 x our own input capacitance = 9.17 fF (= the stated load for a copy of our cell scaled to the hd cell's input capacitance).
+Input ramp 53.1 ps (20-80 %), 50 %-50 %.  Stated load = 4 x the hd cell's input capacitance = 8.22 fF for both cells; 'equal Cin' load = 4 x our own input capacitance = 9.06 fF (= the stated load for a copy of our cell scaled to the hd cell's input capacitance).
 
 | corner | arc | ours rise / fall (stated) | hd rise / fall (stated) | ratio | ours rise / fall (equal Cin) | ratio (equal Cin) |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80 | A->X | 166 / 258 | 90.6 / 128 | 1.83 / 2.02 | 170 / 261 | 1.88 / 2.04 |
-| ss_100C_1v60 | A->X | 257 / 379 | 130 / 177 | 1.99 / 2.14 | 263 / 382 | 2.03 / 2.16 |
+| tt_025C_1v80 | A->X | 167 / 259 | 90.6 / 128 | 1.84 / 2.02 | 170 / 261 | 1.88 / 2.04 |
+| ss_100C_1v60 | A->X | 258 / 379 | 130 / 177 | 1.99 / 2.14 | 263 / 382 | 2.03 / 2.16 |
 
 ## Goals (issue 3)
 
 - misses leakage: A: 0.232x at tt_025C_1v80, 0.637x at tt_100C_1v80, 0.641x at ss_100C_1v60 (output high: the output stage's n-side is off and leaks; next: longer n L or an n stack)
 - misses leakage: !A: 0.505x at ss_100C_1v60 (output low: the output stage's hvt pull-up is off and leaks; next: longer p L or a p stack)
 - misses area: 1.312x hd
-- misses delay: 2.040x hd at equal input capacitance
+- misses delay: 2.041x hd at equal input capacitance

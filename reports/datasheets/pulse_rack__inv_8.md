@@ -32,14 +32,14 @@ Measured on the xschem schematic netlist (no parasitics) at tt_025C_1v80: this c
 |---|---|---|---|---|
 | hvt pull-up | pfet_01v8_hvt | !A x1, A x0.863 | +0.0 % (5.06 vs 5.06 um wide) | rise +15.6 %, fall -0.1 % |
 | n-side L | L = 0.15 um (minimum) | - | - | - |
-| p-side L | L = 0.25 um (vs 0.15) | !A x1, A x7.11 | +10.0 % (5.06 vs 4.60 um wide) | rise +54.6 %, fall +2.3 % |
-| stacking | nfet 2-stack on A x4 | !A x2.64, A x1 | +57.1 % (5.06 vs 3.22 um wide) | rise +2.0 %, fall +60.6 % |
+| p-side L | L = 0.25 um (vs 0.15) | !A x1, A x7.11 | +22.2 % (5.06 vs 4.14 um wide) | rise +54.6 %, fall +2.3 % |
+| stacking | nfet 2-stack on A x4 | !A x2.64, A x1 | +83.3 % (5.06 vs 2.76 um wide) | rise +2.0 %, fall +60.6 % |
 
 ## Pin capacitance (tt_025C_1v80, output loaded by 5 fF)
 
 | pin | rise fF | fall fF | sky130_fd_sc_hd__inv_8 rise / fall fF |
 |---|---|---|---|
-| A | 17.7 | 17.2 | 16.2 / 16.3 |
+| A | 17.7 | 17.1 | 16.2 / 16.3 |
 
 ## Leakage (pW) per input state, Magic-extracted netlist
 
@@ -54,15 +54,15 @@ Measured on the xschem schematic netlist (no parasitics) at tt_025C_1v80: this c
 
 ## Delay (ps)
 
-Input ramp 53.1 ps (20-80 %), 50 %-50 %.  Stated load = 4 x the hd cell's input capacitance = 65 fF for both cells; 'equal Cin' load = 4 x our own input capacitance = 69.7 fF (= the stated load for a copy of our cell scaled to the hd cell's input capacitance).
+Input ramp 53.1 ps (20-80 %), 50 %-50 %.  Stated load = 4 x the hd cell's input capacitance = 65 fF for both cells; 'equal Cin' load = 4 x our own input capacitance = 69.6 fF (= the stated load for a copy of our cell scaled to the hd cell's input capacitance).
 
 | corner | arc | ours rise / fall (stated) | hd rise / fall (stated) | ratio | ours rise / fall (equal Cin) | ratio (equal Cin) |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80 | A->Y | 176 / 163 | 94.7 / 51.9 | 1.85 / 3.15 | 185 / 172 | 1.95 / 3.31 |
-| ss_100C_1v60 | A->Y | 242 / 261 | 124 / 70.9 | 1.94 / 3.68 | 255 / 275 | 2.05 / 3.88 |
+| tt_025C_1v80 | A->Y | 176 / 163 | 94.7 / 51.9 | 1.85 / 3.15 | 184 / 172 | 1.95 / 3.31 |
+| ss_100C_1v60 | A->Y | 242 / 261 | 124 / 70.9 | 1.94 / 3.68 | 254 / 275 | 2.04 / 3.87 |
 
 ## Goals (issue 3)
 
 - misses leakage: A: 0.575x at ss_100C_1v60 (output low: the output stage's hvt pull-up is off and leaks; next: longer p L or a p stack)
 - misses area: 1.069x hd
-- misses delay: 1.949x hd at equal input capacitance
+- misses delay: 1.946x hd at equal input capacitance
