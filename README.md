@@ -16,9 +16,9 @@ make test    # set-up, rebuild everything into build/ and run the tests (pytest)
 At the end pytest prints the time of each stage (library build steps, each test file) and the total.
 
 CI time, measured 2026-12-16 on a clean clone (`taskset -c 0,1 env J=2 .ci/run`, 2 cores,
-including the venv set-up): **568 s, 371 tests passed** (tests/test_block.py 195 s, which
-includes the library build fixture of 120 s; tests/test_liberty.py 279 s, the Liberty
-regeneration at four corners and its checks; faults 45 s; XOR 13 s).
+including the venv set-up): **556 s, 371 tests passed** (tests/test_block.py 224 s, which
+includes the library build fixture of 102 s; tests/test_liberty.py 239 s, the Liberty
+regeneration at four corners and its checks; faults 39 s; XOR 19 s).
 
 ## What it drives and where things go
 
