@@ -130,3 +130,20 @@ def test_report_covers_every_comb_cell():
     for c in COMB:
         if c.hd:
             assert f"| {c.name} | {c.hd} |" in text
+
+
+CLKBUFS = [c for c in COMB if c.name.startswith("pulse_rack__clkbuf_")]
+
+
+@pytest.mark.parametrize("cell", CLKBUFS, ids=[c.dir for c in CLKBUFS])
+def test_clock_buffers_balanced_at_rated_load(cell):
+    """Issue 3: clock buffers rise/fall delay within 10 % of each other at tt into their
+    rated load (the Liberty max_capacitance, the last load index), at every input slew."""
+    tables = liberty.read_tables(committed("tt_025C_1v80").read_text(), cell.name)
+    assert tables, f"{cell.name}: no timing tables"
+    for key, t in tables.items():
+        slews, loads, rise = t["cell_rise"]
+        fall = t["cell_fall"][2]
+        bad = [(s, rise[i][-1], fall[i][-1]) for i, s in enumerate(slews)
+               if abs(rise[i][-1] / fall[i][-1] - 1) > 0.10]
+        assert not bad, f"{cell.name} {key} at {loads[-1]} pF: (slew, rise, fall) {bad}"
