@@ -51,17 +51,15 @@ def build_one(spec, flavour="hvt"):
     d.mkdir(parents=True)
     res = {"cell": spec["short"], "flavour": flavour, "steps": {}}
     sp = dict(spec, name=name)
-    tcl, drawing = magic_script(sp, flavour)
+    try:
+        tcl, drawing = magic_script(sp, flavour)
+    except (ValueError, KeyError) as e:        # a malformed [layout] in cell.toml
+        raise StepError(spec["name"], "layout", f"generator: {e!r}")
     site = row()["row"]["site_name"]
     cls = LEF_CLASS.get(spec["kind"], "CORE")
     if spec["kind"] == "tie" and "LO" in spec["outputs"]:
         cls = "CORE TIELOW"
     count, why = magic.build_cell(name, tcl, d, site, cls)
-    if spec["kind"] == "diode":
-        # Magic counts the diode's own junction as gate area too; an antenna cell's pin
-        # offers diffusion only (ANTENNADIFFAREA), as the router's antenna repair expects
-        f = d / f"{name}.lef"
-        f.write_text("".join(l for l in f.read_text().splitlines(True) if "ANTENNAGATEAREA" not in l))
     res["steps"]["layout"] = {"ok": True, "lone_drc": count, "lone_why": why, "width": drawing.width,
                               "time": round(time.time() - t0, 2)}
     t1 = time.time()

@@ -28,7 +28,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import BUILD, cells
-from .ngspice import CORNERS, extra_models, meas, model_file, run_deck, subckt_ports
+from .ngspice import CORNERS, extra_models, meas, model_file, run_deck, subckt_ports, subckt_text
 from .tools import StepError, sky130, write_atomic
 
 SLEWS = (0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5)  # ns, as the hd kit
@@ -113,11 +113,11 @@ def hd_netlist(hd_name: str) -> Path:
     dest = CHAR_DIR / "hd" / f"{hd_name}.spice"
     if not dest.exists():
         src = sky130() / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
-        m = re.search(rf"^\.subckt\s+{re.escape(hd_name)}\s.*?^\.ends\b", src.read_text(), re.M | re.S)
-        if not m:
+        text = subckt_text(src.read_text(), hd_name)
+        if not text:
             raise StepError(hd_name, "netlist", f"not in {src}")
         from .magic import diode_units_for_ngspice     # the kit netlists use Magic's units
-        write_atomic(dest, diode_units_for_ngspice(m.group(0)) + "\n")
+        write_atomic(dest, diode_units_for_ngspice(text) + "\n")
     return dest
 
 

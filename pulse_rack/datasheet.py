@@ -28,7 +28,7 @@ from pathlib import Path
 from . import BUILD, ROOT, charlib
 from .build import svt_netlist
 from .layout import magic_script
-from .ngspice import subckt_ports
+from .ngspice import subckt_ports, subckt_text as ngspice_subckt
 from .row import row
 from .tools import StepError, sky130, write_atomic
 
@@ -48,10 +48,10 @@ HD_SITE = 0.46                   # um, the kit's unithd site width
 
 # ---------------------------------------------------------------- netlists and devices
 def subckt_text(path: Path, name: str) -> str:
-    m = re.search(rf"^\.subckt\s+{re.escape(name)}\s.*?^\.ends\b", Path(path).read_text(), re.M | re.S | re.I)
-    if not m:
+    text = ngspice_subckt(Path(path).read_text(), name)
+    if not text:
         raise StepError(name, "datasheet", f"subckt {name} not in {path}")
-    return m.group(0)
+    return text
 
 
 def devices(text: str):

@@ -196,6 +196,16 @@ def _contacts(y0, y1, from_top):
     return out
 
 
+def _stripes(wn, wp, name):
+    """(ny0, ny1, py0, py1): the n and p diffusion stripes of widths wn, wp in the row."""
+    dv = row()["device"]
+    ny0, ny1 = dv["ndiff_y0"], dv["ndiff_y0"] + wn
+    py1, py0 = dv["pdiff_y1"], dv["pdiff_y1"] - wp
+    if ny1 > dv["ndiff_top_max"] + 1e-9 or py0 < dv["pdiff_bot_min"] - 1e-9:
+        raise ValueError(f"{name}: Wn/Wp exceed the row's stripe limits")
+    return ny0, ny1, py0, py1
+
+
 class _Stage:
     """Geometry of one inverter stage: nf fingers (source columns at both ends), drains
     joined at the lane.  The input poly contact sits in the lane between the n and p
@@ -211,10 +221,7 @@ class _Stage:
         if ns not in (1, 2):
             raise ValueError(f"{name}: n stack ns={ns} (1 or 2 supported)")
         self.nf, self.wn, self.wp, self.ln, self.lp, self.ns = nf, wn, wp, ln, lp, ns
-        self.ny0, self.ny1 = dv["ndiff_y0"], dv["ndiff_y0"] + wn
-        self.py1, self.py0 = dv["pdiff_y1"], dv["pdiff_y1"] - wp
-        if self.ny1 > dv["ndiff_top_max"] + 1e-9 or self.py0 < dv["pdiff_bot_min"] - 1e-9:
-            raise ValueError(f"{name}: Wn/Wp exceed the row's stripe limits")
+        self.ny0, self.ny1, self.py0, self.py1 = _stripes(wn, wp, name)
         lg = max(ln, lp)                       # the gate pitch grows with L
         self.pcy = dv["pc_y"]
         self.pcx0 = x0 + NPC_EDGE              # input poly contact, over column 0
@@ -407,10 +414,7 @@ def gen_gate2(spec, flavour):
         raise ValueError(f"{spec['name']}: gate2 stack must be n or p")
     ln, lp = L.get("ln", 0.15), L.get("lp", 0.15)
     wn, wp, lg = L["wn"], L["wp"], max(ln, lp)
-    ny0, ny1 = dv["ndiff_y0"], dv["ndiff_y0"] + wn
-    py1, py0 = dv["pdiff_y1"], dv["pdiff_y1"] - wp
-    if ny1 > dv["ndiff_top_max"] + 1e-9 or py0 < dv["pdiff_bot_min"] - 1e-9:
-        raise ValueError(f"{spec['name']}: Wn/Wp exceed the row's stripe limits")
+    ny0, ny1, py0, py1 = _stripes(wn, wp, spec["name"])
     pcy = dv["pc_y"]
     pitch = LICON + 2 * LICON_GATE + lg
     c0 = dv["edge_margin_diff"] + DIFF_ENC_END + LICON / 2
@@ -492,8 +496,7 @@ def gen_tie(spec, flavour):
     H, dv = t["row"]["height"], t["device"]
     L = spec["layout"]
     wn, wp, lg = L["wn"], L["wp"], L.get("l", 0.15)
-    ny0, ny1 = dv["ndiff_y0"], dv["ndiff_y0"] + wn
-    py1, py0 = dv["pdiff_y1"], dv["pdiff_y1"] - wp
+    ny0, ny1, py0, py1 = _stripes(wn, wp, spec["name"])
     pcy = dv["pc_y"]
     li_rail = t["row"]["li_rail_width"] / 2
     pitch = LICON + 2 * LICON_GATE + lg
@@ -564,8 +567,7 @@ def gen_decap(spec, flavour):
     d = Drawing(spec["name"], L["sites"] * t["row"]["site_width"])
     props = frame(d, flavour)
     li_rail = t["row"]["li_rail_width"] / 2
-    ny0, ny1 = dv["ndiff_y0"], dv["ndiff_y0"] + wn
-    py1, py0 = dv["pdiff_y1"], dv["pdiff_y1"] - wp
+    ny0, ny1, py0, py1 = _stripes(wn, wp, spec["name"])
     xl = dv["edge_margin_diff"] + DIFF_ENC_END + LICON / 2
     xr = d.width - xl
     g = (xl + LICON / 2 + LICON_GATE, xr - LICON / 2 - LICON_GATE)

@@ -109,6 +109,11 @@ puts MAGIC_DONE
 quit -noprompt
 """
     magic(script, outdir, name, "magic_extract")
+    if "ANTENNACELL" in lef_class:
+        # Magic counts the diode's own junction as gate area too; an antenna cell's pin
+        # offers diffusion only (ANTENNADIFFAREA), as the router's antenna repair expects
+        f = outdir / f"{name}.lef"
+        f.write_text("".join(l for l in f.read_text().splitlines(True) if "ANTENNAGATEAREA" not in l))
     pex = outdir / f"{name}.pex.spice"
     pex.write_text(diode_units_for_ngspice(pex.read_text()))
     return parse_drc(out)

@@ -2,6 +2,7 @@
 import re
 from pathlib import Path
 
+from .ngspice import subckt_ports, subckt_text
 from .tools import run, sky130
 
 BAD = ("property errors", "port errors", "failed pin matching", "do not match",
@@ -22,8 +23,8 @@ def lvs(layout: Path, schematic: Path, cell: str, outdir: Path, sch_cell=None):
         # and carries every schematic port.
         # Wells: a schematic without body ports (VPB/VNB), as the tap's, means the layout must
         # tie the wells to the rails (VPB=VPWR, VNB=VGND); with body ports (fill) it must not.
-        ports_s = set(ngspice_ports(schematic, sch_cell or cell))
-        ports_l = set(ngspice_ports(layout, cell))
+        ports_s = set(subckt_ports(Path(schematic).read_text(), sch_cell or cell))
+        ports_l = set(subckt_ports(Path(layout).read_text(), cell))
         ties = well_ties(Path(layout).parent / "lvs" / f"{cell}.ext")
         want = set() if {"VPB", "VNB"} & ports_s else {("VPB", "VPWR"), ("VGND", "VNB")}
         ok = not lay and ports_s <= ports_l and ties == want
@@ -52,20 +53,9 @@ def lvs(layout: Path, schematic: Path, cell: str, outdir: Path, sch_cell=None):
     return ok, summary
 
 
-def _body(path, cell):
-    text = Path(path).read_text()
-    m = re.search(rf"^\.subckt\s+{re.escape(cell)}\b(.*?)^\.ends", text, re.M | re.S | re.I)
-    return m.group(0) if m else ""
-
-
 def _devices(path, cell):
-    return [l for l in _body(path, cell).splitlines()[1:] if l[:1].upper() in ("X", "M")]
-
-
-def ngspice_ports(path, cell):
-    first = _body(path, cell).split("\n", 1)[0]
-    return [p for p in first.split()[2:] if "=" not in p]
-
+    body = subckt_text(Path(path).read_text(), cell)
+    return [l for l in body.splitlines()[1:] if l[:1].upper() in ("X", "M")]
 
 RAILS = {"VPWR", "VGND", "VPB", "VNB"}
 

@@ -24,10 +24,10 @@ SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\n"
 def _subckts(text: str, names):
     out = []
     for name in names:
-        m = re.search(rf"^\.subckt\s+{re.escape(name)}\s.*?^\.ends\b.*?$", text, re.M | re.S)
-        if not m:
+        block = subckt_text(text, name)
+        if not block:
             raise StepError("-", "models", f"device {name} not found in the kit models")
-        out.append(m.group(0))
+        out.append(block)
     return out
 
 
@@ -70,6 +70,12 @@ def meas(out: str) -> dict:
     for m in re.finditer(r"^\s*([A-Za-z_][\w]*)\s*=\s*([-+0-9.eE]+)", out, re.M):
         vals[m.group(1).lower()] = float(m.group(2))
     return vals
+
+
+def subckt_text(netlist: str, name: str) -> str:
+    """The `.subckt name ... .ends` block of a netlist text ('' if absent)."""
+    m = re.search(rf"^\.subckt\s+{re.escape(name)}\s.*?^\.ends\b", netlist, re.M | re.S | re.I)
+    return m.group(0) if m else ""
 
 
 def subckt_ports(netlist: str, name: str):

@@ -63,3 +63,16 @@ def test_inv_1_delay_measured(results):
     for d in (tt, ss):
         assert 1e-12 < d["in_rise"] < 1e-9 and 1e-12 < d["in_fall"] < 1e-9
     assert ss["in_rise"] > tt["in_rise"] and ss["in_fall"] > tt["in_fall"], "ss must be slower than tt"
+
+
+@pytest.mark.parametrize("short", ["inv_1", "tiehi", "decap_4"])
+def test_malformed_layout_spec_names_cell_and_step(short, tmp_path, monkeypatch):
+    """A [layout] that the row cannot hold stops with the cell and step named, not a traceback."""
+    from pulse_rack import build
+    from pulse_rack.tools import StepError
+    spec = next(s for s in SPECS if s["short"] == short)
+    bad = dict(spec, layout=dict(spec["layout"], wn=0.9))
+    monkeypatch.setattr(build, "cell_dir", lambda s, fl="hvt": tmp_path / s["short"])
+    with pytest.raises(StepError) as e:
+        build.build_one(bad, "hvt")
+    assert e.value.step == "layout" and spec["name"] in str(e.value)
